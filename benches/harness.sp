@@ -1,0 +1,25 @@
+* source, storage and load shared by the whole-circuit benches
+
+* harvester: ideal step behind 10 kohm, 1 us edge
+vsrc vsrc 0 pwl(0 {vin_start} 1u {vdd})
+rsrc vsrc vsense 10k
+vmin vsense vin 0
+
+* storage and load: 20 pF, 1 nA, and 24 nA once v_ok is high
+cstore vstore 0 20p
+vmload vstore vload 0
+bload vload 0 i = tanh(v(vload)/0.05) * (1n + 24n*0.5*(1 + tanh((v(v_ok) - 0.5*v(vload) - 0.1)/0.02)))
+
+* pwr_off from the 1.2 V domain through 10 kohm, level set by each bench
+vpwroff pwroff_drive 0 {pwroff_level}
+rpwroff pwroff_drive pwr_off 10k
+
+* trim straps through 100 kohm, code set by each bench
+btrim2 trim2_strap 0 v = {floor(trim_code/4)} * v(vstore)
+btrim1 trim1_strap 0 v = {floor(trim_code/2) - 2*floor(trim_code/4)} * v(vstore)
+btrim0 trim0_strap 0 v = {trim_code - 2*floor(trim_code/2)} * v(vstore)
+rtrim2 trim2_strap trim2 100k
+rtrim1 trim1_strap trim1 100k
+rtrim0 trim0_strap trim0 100k
+
+xdut vin 0 vstore v_ok pwr_off trim2 trim1 trim0 cspump

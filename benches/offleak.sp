@@ -1,0 +1,24 @@
+* offleak: input current with pwr_off high and vstore held at 1.2 V
+
+* trim code 7 has the highest falling trip, above 1.2 V on a legal die
+.param pwroff_level={vhi} trim_code=7 vin_start={vdd}
+.include benches/harness.sp
+
+* boost converter holding vstore
+vhold hold 0 1.2
+rhold hold vstore 100
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vstore) v(v_ok) i(vmin)
+
+* the operating point is the state after the inner nodes settle
+tran 10u 4m
+let iin = i(vmin)
+let vok = v(v_ok)
+let vstore = v(vstore)
+wrdata waves.txt iin vok vstore
+.endc
+.end
