@@ -22,4 +22,5 @@ rtrim2 trim2_strap trim2 100k
 rtrim1 trim1_strap trim1 100k
 rtrim0 trim0_strap trim0 100k
 
+.include cells/cspump.sp
 xdut vin 0 vstore v_ok pwr_off trim2 trim1 trim0 cspump

@@ -15,7 +15,7 @@ set wr_vecnames
 save v(vstore) v(v_ok) i(vmin)
 
 * the operating point is the state after the inner nodes settle
-tran 10u 4m
+tran 10u 500u
 let iin = i(vmin)
 let vok = v(v_ok)
 let vstore = v(vstore)

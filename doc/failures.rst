@@ -1,0 +1,72 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix.
+
+Well-junction diode models stall the transient
+----------------------------------------------
+
+The kit's sky130_fd_pr__model__parasitic__diode_pw2dn (p-well to deep n-well) and
+sky130_fd_pr__diode_pw2nd_05v5 (n+ to p-well) drew 1.3 to 4.6 uA of false mean current when reverse
+biased in a transient, against femtoamperes at DC, and drove the time step below its floor ("timestep too
+small" 2 us into the ring bench). The pump's output collapsed to 0.7 V. The well junctions of the
+dynamic-threshold devices are therefore estimated capacitances from the kit's junction figures
+(0.38 fF/um² and 0.374 fF/um for p-well to deep n-well), written beside the devices. Their leakage is
+not modelled.
+
+The short NMOS, not the PMOS, is the weak device
+------------------------------------------------
+
+The plan expected pfet_01v8_lvt to be the weak device at 0.30 V. The device table (doc/devices.rst)
+shows the opposite in this kit: nfet_01v8_lvt at L 0.15 carries 0.0094 nA per square at ss 0 C, five
+hundred times less than pfet_01v8_lvt at L 0.35, because of the halo implants' reverse short-channel
+effect. The NMOS switches and drivers are therefore long (L 0.5 to 1) and dynamic-threshold.
+
+Slow output with source-bodied CCVD PMOS
+----------------------------------------
+
+With L 0.35 PMOS switches whose n-well sat on the stage output, the pump alone gave 1.235 V at ss 0 C and
+0.30 V input, about 60 mV lost a stage across the PMOS. Dynamic-threshold PMOS at L 0.5 (n-well on gate)
+give 1.377 V in the same bench and leak less when off.
+
+Forward-biased bodies at 70 C
+-----------------------------
+
+The body-on-gate NMOS of the pump at W 40, L 0.5 drew 22 nA a device of junction current at ss 70 C and
+0.35 V. The NMOS moved to L 1, which gives 55% more on-current per micrometre at the same junction area,
+and W 30.
+
+Non-overlap generator latched at typical
+----------------------------------------
+
+In the first whole-circuit run (settle, tt, 0.30 V) ph1 stayed high and ph2 low. The ring's output swung
+only 0.10 to 0.29 V, because its L 0.35 PMOS were 30 times stronger per square than its L 1 NMOS at 0.30 V,
+so the clock inverter and NOR gates never saw a valid low. The first cut had also been sized against
+200 pF to ground for each phase, while the CCVD's top plates ride with the bottom plates and the drivers
+carry only the transferred charge and the bottom-plate parasitic.
+
+Divider units and model bins
+----------------------------
+
+The detector's first divider used wide fingers, and the trim steps came out at half their design value,
+because the kit's model bins make the current per micrometre jump up to three times with width. Every
+divider width is now built from W 2, L 1 units.
+
+Stop comparator oscillated at its trip
+--------------------------------------
+
+The slow second stage of the stop comparator drove an inverter with no current limit, whose crowbar
+current pulled vstore down through the source and back across the trip. The pull-up currents are capped,
+and the hysteresis switches are driven from the second-stage nodes so that the trip regenerates.
+
+v_ok leaked high at low supply
+------------------------------
+
+On the 10 ms ramp v_ok reached 0.106 V at vstore 0.13 V, because the LVT PMOS leak more than the NMOS
+there. The logic moved to L 1 with long pull-ups, and an NMOS clamps v_ok low at low supply.
+
+False v_ok on a fast supply step
+--------------------------------
+
+On a 1 us step of vstore the reference lagged the divider tap and the second stage started low, so v_ok
+asserted. MIM capacitors couple vstore to the reference, the second-stage nodes and v_okb.
