@@ -29,12 +29,13 @@ set wr_vecnames
 save v(vsrc) v(vin) v(vck) v(vstore) v(stop) v(ck) i(vmring) i(vmdrv) i(vmdet)
 
 * probe the ring period, then run a set number of periods
-let cycles = 300
+let cycles = 2500
 let tprobe = 10u
 stop when time > $&tprobe
 tran 0.1u 10
-repeat 16
-  let hi = v(ck) gt 0.5*v(vsrc)
+repeat 10
+  let level = 0.5 * vecmax(v(vsrc))
+  let hi = v(ck) gt level
   let n = length(hi)
   let rises = mean(hi[1,n-1] gt hi[0,n-2]) * (n - 1)
   if rises ge 6
@@ -45,10 +46,15 @@ repeat 16
   stop when time > $&tprobe
   resume
 end
-let level = 0.5 * vecmax(v(vsrc))
+let clock_a = 0
+let clock_b = 0
 meas tran clock_a when v(ck)=$&level rise=2
 meas tran clock_b when v(ck)=$&level rise=6
 let period = (clock_b - clock_a) / 4
+if period le 0
+  echo "error: the ring gave no six edges"
+  quit
+end
 let tend = tprobe + cycles * period
 delete all
 stop when time > $&tend

@@ -3,7 +3,7 @@
 .ic v(xdut.xpump.top1a)={vdd} v(xdut.xpump.top1b)={vdd} v(xdut.xpump.top2a)=0.46 v(xdut.xpump.top2b)=0.46
 .ic v(xdut.xpump.top3a)=0.69 v(xdut.xpump.top3b)=0.69 v(xdut.xpump.top4a)=0.92 v(xdut.xpump.top4b)=0.92
 
-* detector as a rising supply leaves it at 1.15 V: reference up, v_ok low
-.ic v(xdut.xdet.vref)=0.347 v(xdut.xdet.vbn)=0.348 v(xdut.xdet.vbp)=1.04
+* Detector latches as a rising supply leaves them at 1.15 V (v_ok and stop low).
+* The reference has no zero-current state, so the solver finds its operating point.
 .ic v(xdut.xdet.okg)=1.15 v(xdut.xdet.stg)=1.15 v(xdut.xdet.oka)=0 v(xdut.xdet.v_okb)=1.15
 .ic v(v_ok)=0 v(xdut.stop)=0

@@ -7,10 +7,11 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.ph1) v(xdut.ph2)
+save v(xdut.ph1) v(xdut.ph2) v(vin)
 tran 0.1u 250u
 let ph1 = v(xdut.ph1)
 let ph2 = v(xdut.ph2)
-wrdata waves.txt ph1 ph2
+let vin = v(vin)
+wrdata waves.txt ph1 ph2 vin
 .endc
 .end

@@ -70,3 +70,50 @@ False v_ok on a fast supply step
 
 On a 1 us step of vstore the reference lagged the divider tap and the second stage started low, so v_ok
 asserted. MIM capacitors couple vstore to the reference, the second-stage nodes and v_okb.
+
+Detector too slow at the slow corner
+------------------------------------
+
+The first divider of diode-connected PMOS units carried 2 pA at ss 0 C, and 13 pA of bias charged about
+0.5 pF of gates, so v_ok took more than 2 ms to rise after a step of vstore to 1.30 V. The divider units
+became dynamic-threshold NMOS, whose current spreads ten times from tt to slow instead of a hundred, the
+bias doubled, and a MIM on the PMOS bias line starts the mirrors at full current after a step.
+
+Well junctions shifted the divider taps on a step
+-------------------------------------------------
+
+With every divider p-well junction returned to vstore, a 1.3 V step put the taps up to 0.6 V high and
+set v_ok and stop. The lower units sit in deep n-wells of their own, tied to their p-wells, and small
+MIM capacitors to the other rail land every tap on its share during a step.
+
+Detector mismatch beyond the trim range
+---------------------------------------
+
+The untrimmed trip's sigma was 67 mV, so three sigma lay far outside the ±100 mV trim range. The
+reference became two series by two parallel instances of each device (four mismatch draws), and the
+divider units and comparator inputs grew. The sigma is now about 20 mV.
+
+Dead-time reversion in the last stage
+-------------------------------------
+
+While both phases are low, both PMOS of a doubler see their top plates a full swing below the stage
+output and conduct backwards. In stage 4 the blocker feeds this from vstore, about 700 nA for the dead
+time, and vstore dips 70 mV each time at 25 kHz. It was about 21 of the 24 nW that the pump alone lost
+beyond its ideal input at tt. The loss scales with the dead time's absolute length, so clkgen keeps the
+dead time short, and pulse skipping confines it to the bursts.
+
+Idle leakage of the latched chain at 70 C
+-----------------------------------------
+
+With the clock held by stop and the blocker on, vstore at 1.45 V leaks back through the latched doublers:
+10 nA at ss 70 C through the forward-biased NMOS body junctions and 75 nA at ff 70 C through the off
+current of the body-on-gate PMOS. Turning the blocker off while stop is high cuts it to 0.006 nA (ss 70 C)
+and 0.23 nA (ff 70 C) in the pump bench. That fix adds a stop port to ccvd_pump and is not made in this
+cut.
+
+Vectors lost between analyses
+-----------------------------
+
+In ngspice a vector made with let after a tran belongs to that run's plot and is gone after the next
+analysis. Values carried across runs are kept in set strings or in vectors made before the first
+analysis.

@@ -13,16 +13,22 @@ import waves
 CLOCK_CYCLES = 10
 REGULATION_CYCLES = 3
 SETTLED_MV = 2.0
+VSTORE_FLOOR = 0.6
 
 
 def half(value):
     return 0.5 * float(np.max(value))
 
 
+def logic(w, name):
+    """A vstore-domain output against half of vstore, held low while vstore is below the floor."""
+    return np.where(w["vstore"] > VSTORE_FLOOR, w[name] - 0.5 * w["vstore"], -1.0)
+
+
 def edges_for_means(w):
     """Whole regulation cycles where the pump skips, else whole clock cycles."""
     if "stop" in w:
-        stops = waves.crossings(w["time"], w["stop"] - 0.5 * w["vstore"], 0.0)
+        stops = waves.crossings(w["time"], logic(w, "stop"), 0.0)
         if len(stops) >= 2 * REGULATION_CYCLES + 1:
             return stops, REGULATION_CYCLES, "regulation"
     clock = waves.crossings(w["time"], w["ck"], half(w["ck"]))
@@ -37,7 +43,7 @@ def settled_mean(w, name):
 
 
 def vok_edges(w):
-    level = w["vok"] - 0.5 * w["vstore"]
+    level = logic(w, "vok")
     rises = waves.crossings(w["time"], level, 0.0)
     falls = waves.crossings(w["time"], level, 0.0, rising=False)
     if len(rises):
@@ -93,12 +99,16 @@ def ctrlpow(w):
 
 
 def start(w):
-    level = 0.9 * float(os.environ["SIGNOFF_VDD"])
+    """First phase edge reaching 90% of the vin pin, which sags while the stages precharge."""
     phase = np.maximum(w["ph1"], w["ph2"])
-    edges = waves.crossings(w["time"], phase, level)
+    edges = waves.crossings(w["time"], phase - 0.9 * w["vin"], 0.0)
     if not len(edges):
-        raise waves.WaveError(f"no phase reached {level:.3f} V")
-    return {"first_edge_us": 1e6 * edges[0]}
+        raise waves.WaveError("no phase reached 90% of vin")
+    figures = {"first_edge_us": 1e6 * edges[0]}
+    step = waves.crossings(w["time"], phase, 0.9 * float(os.environ["SIGNOFF_VDD"]))
+    if len(step):
+        figures["first_edge_step_us"] = 1e6 * step[0]
+    return figures
 
 
 def offleak(w):

@@ -103,6 +103,14 @@ def test_settle_counts_vok_edges_in_both_orders(tmp_path):
     assert figures["vok_rise_us"] == pytest.approx(20, abs=0.01)
 
 
+def test_logic_ignores_a_discharged_store(tmp_path):
+    t = np.linspace(0, 40e-6, 40001)
+    vstore = np.where(t < 20e-6, 0.2 * t / 20e-6, 1.3)
+    vok = np.where(t < 20e-6, 0.15 * np.sin(t / 1e-7) ** 2, 0.0)
+    figures = whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, vstore, vok=vok))))
+    assert figures["vok_rise"] == 0
+
+
 def test_settle_means_over_regulation_cycles(tmp_path):
     t = np.linspace(0, 100e-6, 100001)
     saw = 1.45 + 0.1 * ((t % 10e-6) / 10e-6)
@@ -117,17 +125,20 @@ def test_start_first_edge_either_phase(tmp_path, monkeypatch):
     t = np.linspace(0, 200e-6, 20001)
     early = np.clip((t - 40e-6) / 10e-6, 0, 1) * 0.3
     late = np.clip((t - 80e-6) / 10e-6, 0, 1) * 0.3
+    vin = np.full_like(t, 0.28)
     for ph1, ph2 in ((early, late), (late, early)):
-        figures = whole.start(waves.read(write(tmp_path / "w.txt", {"time": t, "ph1": ph1, "ph2": ph2})))
-        assert figures["first_edge_us"] == pytest.approx(49, abs=0.05)
+        figures = whole.start(waves.read(write(tmp_path / "w.txt", {"time": t, "ph1": ph1, "ph2": ph2, "vin": vin})))
+        assert figures["first_edge_us"] == pytest.approx(48.4, abs=0.05)
+        assert figures["first_edge_step_us"] == pytest.approx(49, abs=0.05)
 
 
 def test_start_without_an_edge_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.30")
     t = np.linspace(0, 200e-6, 201)
     flat = np.full_like(t, 0.2)
+    vin = np.full_like(t, 0.3)
     with pytest.raises(waves.WaveError):
-        whole.start(waves.read(write(tmp_path / "w.txt", {"time": t, "ph1": flat, "ph2": flat})))
+        whole.start(waves.read(write(tmp_path / "w.txt", {"time": t, "ph1": flat, "ph2": flat, "vin": vin})))
 
 
 def test_offleak_magnitude_and_lowest_vok(tmp_path):
