@@ -11,7 +11,7 @@ set wr_vecnames
 save v(vsrc) v(vstore) v(v_ok) v(xdut.stop) v(xdut.ck) v(vin) i(vmin) i(vmload)
 
 * probe the ring period, then run a set number of periods
-let cycles = 400
+let cycles = 1500
 let tprobe = 10u
 stop when time > $&tprobe
 tran 0.1u 10

@@ -88,15 +88,19 @@ let te1 = -1
 let te2 = -1
 meas tran te1 when e1=0 rise=1
 meas tran te2 when e2=0 rise=1
+* the start bench holds the first-edge row; here the figure is printed where a phase gets there
+let edge_found = 1
 if te1 < 0
-  let ok = 0
+  let te1 = te2
 end
-if te2 < 0
-  let ok = 0
+if te1 < 0
+  let edge_found = 0
 end
 let first_edge_us = (te1 - 1e-6)*1e6
-if te2 < te1
-  let first_edge_us = (te2 - 1e-6)*1e6
+if te2 > 0
+  if te2 < te1
+    let first_edge_us = (te2 - 1e-6)*1e6
+  end
 end
 
 * dead time, both phases below half of vck
@@ -119,7 +123,8 @@ if dead2 < dead1
 end
 
 * header drop and logic power over whole periods
-meas tran drop avg v(vin)-v(vck) from=$&wa to=$&wb
+let hdrop = v(vin) - v(vck)
+meas tran drop avg hdrop from=$&wa to=$&wb
 let hdr_drop_mv = drop*1e3
 let plog = v(vck)*(i(vringam) - i(vdrvam))
 meas tran plogic avg plog from=$&wa to=$&wb
@@ -177,7 +182,9 @@ end
 echo "f_khz = $&f_khz"
 echo "dead_pct = $&dead_pct"
 echo "hdr_drop_mv = $&hdr_drop_mv"
-echo "first_edge_us = $&first_edge_us"
+if edge_found = 1
+  echo "first_edge_us = $&first_edge_us"
+end
 echo "p_logic_nw = $&p_logic_nw"
 echo "stop_ok = $&stop_ok"
 let period_us = period*1e6

@@ -43,7 +43,61 @@ In the first whole-circuit run (settle, tt, 0.30 V) ph1 stayed high and ph2 low.
 only 0.10 to 0.29 V, because its L 0.35 PMOS were 30 times stronger per square than its L 1 NMOS at 0.30 V,
 so the clock inverter and NOR gates never saw a valid low. The first cut had also been sized against
 200 pF to ground for each phase, while the CCVD's top plates ride with the bottom plates and the drivers
-carry only the transferred charge and the bottom-plate parasitic.
+carry only the transferred charge and the bottom-plate parasitic. The logic was rebalanced with
+dynamic-threshold NMOS, and the drivers were resized against the real pump.
+
+Clock phases swallowed by a slow driver chain
+---------------------------------------------
+
+With a six-stage taper behind each NOR gate and the NOR gates waiting on the other phase's final gate,
+the loop from a clock edge to the other phase's rise took about two microseconds at tt and 0.30 V,
+longer than the ring's half period. One phase never rose. The chain was cut to a NOR gate, one
+inverter and the final stage, the NOR gates now wait on the other phase itself, and 32 fF MIM loads on
+the ring's stages keep its half period above the chain's delay. The phase's fall through the final NMOS
+must finish before the other phase starts, so the dead time is long (20 to 30% of the half period).
+
+PMOS off current against NMOS on current at ff 70 C
+---------------------------------------------------
+
+At ff 70 C a plain L 0.35 PMOS leaks 48 nA/um when off, against 71 nA/um from a dynamic-threshold
+NMOS at L 0.5 that is on. Gates with single, wide pull-ups never pulled low there (a held ring node
+at 0.24 V on a 0.28 V rail). Every logic NMOS is now several times wider than the PMOS above it, and
+the ring's pull-ups are dynamic-threshold PMOS at L 0.5, whose on current at ss 0 C is twice its off
+current at ff 70 C instead of a fifth.
+
+Body junctions of wide dynamic-threshold devices at 70 C
+--------------------------------------------------------
+
+A dynamic-threshold NMOS forward-biases its source and drain junctions by its gate voltage. At 70 C and
+0.35 V that is about 1 nA per micrometre of width for each junction, so the first drivers with
+200 um final NMOS drew near 1 uA from vin at ff 70 C, and the input sagged 17 mV behind the 10 kΩ
+source. The final NMOS is now 120 um. This loss is still the main cause of the low efficiency at 70 C
+and is not fixed in this cut.
+
+Reversion during the dead time at the slow corner
+-------------------------------------------------
+
+At ss 0 C the phases rise in about 10 us and the dead time lasts several microseconds of a 32 us half
+period. While both phases are low, both PMOS of each doubler conduct backwards, and the pump lost
+ground against the 1 nA load from the proportional start. Wider NOR pull-ups and a wider final PMOS
+shortened both. The settled output at the slow corner is still below the specification's limit.
+
+Slow stop comparator against 20 pF of storage
+---------------------------------------------
+
+The stop comparator takes about 120 us at tt and nearly 1 ms at ss 0 C. With 20 pF of storage and 25 nA
+of load vstore falls 1.4 mV/us, so the regulation sawtooth runs from about 1.16 to 1.51 V instead of the
+planned 1.40 to 1.50 V, and at 0 C v_ok falls when vstore drops through its falling trip. With the 1 nF
+storage of the application the same delay costs 50 times less. Not fixed in this cut.
+
+Spurious edges in a discharged storage node
+-------------------------------------------
+
+The first wakeup figures counted v_ok and stop edges from numerical noise at 0 V, where v_ok and half of
+vstore are both zero, and took the mean over those false regulation cycles (vstore 0.04 V). scripts/whole.py
+now reads a vstore-domain output as low while vstore is below 0.6 V. The ring-period probe had the same
+trap: its threshold followed the rising supply, so noise at 0 V counted as edges. It now uses half of
+the settled input.
 
 Divider units and model bins
 ----------------------------

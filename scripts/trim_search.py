@@ -178,7 +178,7 @@ def die_signature(path):
 
 
 def same_die(first, second, tolerance=DIE_TOLERANCE_V):
-    """Both sessions simulated one die: every mismatch-set voltage agrees."""
+    """Both ngspice runs simulated one die: every mismatch-set voltage agrees."""
     if len(first) != len(second):
         raise MeasureError("die signatures differ in length")
     return all(abs(a - b) <= tolerance for a, b in zip(first, second))
@@ -240,7 +240,7 @@ def main():
     search_die = die_signature(os.path.join(work, "die_search.txt"))
     trips_die = die_signature(os.path.join(work, "die_trips.txt"))
     if not same_die(search_die, trips_die):
-        raise MeasureError(f"trip session simulated another die: {search_die} against {trips_die}")
+        raise MeasureError(f"trip run simulated another die: {search_die} against {trips_die}")
 
     rises, hysteresis = [], []
     for temperature, name in cases:

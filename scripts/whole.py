@@ -11,7 +11,7 @@ import numpy as np
 import waves
 
 CLOCK_CYCLES = 10
-REGULATION_CYCLES = 3
+REGULATION_CYCLES = 2
 SETTLED_MV = 2.0
 VSTORE_FLOOR = 0.6
 
@@ -85,7 +85,12 @@ def effic(w):
 
 
 def ctrlpow(w):
-    edges, count, kind = edges_for_means(w)
+    """Means over whole regulation cycles, at least one; free-running clock cycles if none."""
+    stops = waves.crossings(w["time"], logic(w, "stop"), 0.0)
+    if len(stops) >= 2:
+        edges, count, kind = stops, min(len(stops) - 1, REGULATION_CYCLES), "regulation"
+    else:
+        edges, count, kind = waves.crossings(w["time"], w["ck"], half(w["ck"])), CLOCK_CYCLES, "clock"
     window = waves.last_cycles(edges, count)
     t = w["time"]
     p_ring = waves.mean(t, w["vin"] * w["iring"] - w["vck"] * w["idrv"], *window)

@@ -175,3 +175,17 @@ def test_command_line_fails_on_missing_column(tmp_path):
     run = subprocess.run([sys.executable, SCRIPT, "offleak", str(path)], capture_output=True, text=True)
     assert run.returncode != 0
     assert run.stdout == ""
+
+
+def test_ctrlpow_over_one_regulation_cycle(tmp_path):
+    t = np.linspace(0, 30e-6, 30001)
+    saw = 1.45 + 0.1 * ((t % 10e-6) / 10e-6)
+    stop = np.where((t % 10e-6) > 8e-6, saw, 0.0)
+    burst = (t % 10e-6) < 2e-6
+    columns = clocked(t, saw, stop=stop, vin=np.full_like(t, 0.35),
+                      iring=np.where(burst, 100e-9, 0.0), vck=np.full_like(t, 0.35),
+                      idrv=np.zeros_like(t), idet=np.full_like(t, 2e-9))
+    figures = whole.ctrlpow(waves.read(write(tmp_path / "w.txt", columns)))
+    assert figures["regulating"] == 1
+    assert figures["p_ring_nw"] == pytest.approx(7.0, rel=2e-3)
+    assert figures["p_det_nw"] == pytest.approx(3.0, rel=2e-3)
