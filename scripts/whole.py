@@ -51,8 +51,8 @@ def vok_edges(w):
     return rises, falls
 
 
-def settle(w):
-    vout, change, _, kind = settled_mean(w, "vstore")
+def settled_figures(w):
+    vout, change, window, kind = settled_mean(w, "vstore")
     rises, falls = vok_edges(w)
     figures = {
         "vout_v": vout,
@@ -64,12 +64,15 @@ def settle(w):
     }
     if len(rises):
         figures["vok_rise_us"] = 1e6 * rises[0]
-    return figures
+    return figures, window
+
+
+def settle(w):
+    return settled_figures(w)[0]
 
 
 def effic(w):
-    figures = settle(w)
-    _, _, window, _ = settled_mean(w, "vstore")
+    figures, window = settled_figures(w)
     t = w["time"]
     p_in = waves.mean(t, w["vin"] * w["iin"], *window)
     p_out = waves.mean(t, w["vstore"] * w["iload"], *window)

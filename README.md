@@ -27,9 +27,56 @@ they stand in signoff/pending with their figures.
 Every figure below is from the schematic (transistor netlists with junction areas and estimated wire
 loads); nothing is drawn or extracted yet, and the model is not built. Status "met" or "missed" is
 against the specification's limit, or the project's own row where the row is not in the
-specification.
+specification. Every row that is missed or not measured stands in signoff/pending with its reason.
 
 <!-- results: written by scripts/results_table.py -->
+
+Figures from the signoff run inside .ci/run on a fresh clone of commit 89c8955, 2026-12-20, 8 cores (spec check 1023 s, verdict SIGNOFF OPEN); every figure is from the schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Settled vstore at 0.30 V input, 25 nA, v_ok high | at least 1.27 | 0.87544 | V | slow vdd=0.3 | 0.87544 | 1.3335 | missed on the schematic |
+| v_ok rises at 0.30 V input (1 when it does) | at least 1 | 0 |  | fast vdd=0.3 | 0 | 1 | missed on the schematic |
+| v_ok falls after rising, at 0.30 V input (count) | at most 0 | 2 |  | slow vdd=0.3 | 0 | 2 | missed on the schematic |
+| vstore after a cold start from 0 V at 0.30 V input, 25 nA, typical | at least 1.27 | 1.3336 | V | tt vdd=0.3 | 1.3336 | 1.3336 | met on the schematic |
+| v_ok rises in a cold start from 0 V, typical (1 when it does) | at least 1 | 1 |  | tt vdd=0.3 | 1 | 1 | met on the schematic |
+| Efficiency at 0.35 V input and 25 nA, typical | at least 30 | 24.623 | % | tt vdd=0.35 | 24.623 | 24.623 | missed on the schematic |
+| Efficiency at 0.35 V input and 25 nA, slow, 0 and 70 C | at least 25 | 13.507 | % | slow temp=70 vdd=0.35 | 13.507 | 25.719 | missed on the schematic |
+| Efficiency at 0.35 V input and 25 nA, fast (reported) | no limit | 1.826 | % | fast vdd=0.35 | 1.826 | 1.826 | measured on the schematic (stretch) |
+| Efficiency at 0.35 V input and 25 nA, typical (stretch) | at least 45 | 24.623 | % | tt vdd=0.35 | 24.623 | 24.623 | missed on the schematic (stretch) |
+| v_ok rising threshold after a 27 C trim, worst distance from 1.20 V over 0 to 70 C and input | at most 50 | 43.389 | mV | slow sample 4 | 6.478 | 43.389 | met on the schematic |
+| v_ok hysteresis, least over 0 to 70 C and input | at least 40 | 46.082 | mV | fast sample 8 | 46.082 | 57.153 | met on the schematic |
+| v_ok hysteresis, greatest over 0 to 70 C and input | at most 90 | 120.2 | mV | slow sample 7 | 55.377 | 120.2 | missed on the schematic |
+| v_ok rising threshold before trim at 27 C, mean and 3 sigma (reported) | no limit | 1.1469 | V | tt, 3sigma of 10 samples | 1.1436 | 1.2693 | measured on the schematic (stretch) |
+| Highest v_ok while vstore ramps slowly from 0 to 1.0 V | at most 0.1 |  | V |  |  |  | not measured |
+| Highest v_ok while vstore ramps slowly from 0 to 1.0 V, mismatch at typical | at most 0.1 | 0.018037 | V | tt sample 4 | 0.0080092 | 0.018037 | met on the schematic |
+| v_ok delay after vstore steps from 0 to 1.30 V | at most 1000 |  | us |  |  |  | not measured |
+| Highest v_ok after vstore steps from 0 to 1.0 V | at most 0.1 |  | V |  |  |  | not measured |
+| First clock edge reaching 90% of vin after a step to 0.30 V | at most 100 | 34.516 | us | slow vdd=0.3 | 1.2195 | 34.516 | met on the schematic |
+| Input current magnitude, pwr_off high, 0.35 V input, vstore held at 1.2 V | at most 5 | 0.098154 | nA | fast vdd=0.35 | 0.098154 | 0.098154 | met on the schematic |
+| Ring, non-overlap logic and detector power at 0.35 V, no load | at most 30 | 6.5508 | nW | tt vdd=0.35 | 6.5508 | 6.5508 | met on the schematic |
+| Cold start from 0 V to v_ok, 1 nF storage, 0.30 V input (model) | at most 80 |  | ms |  |  |  | not measured |
+| Cold start from 0 V to v_ok, 1 nF storage, 0.30 V input (model, stretch) | at most 15 |  | ms |  |  |  | not measured (stretch) |
+| Settled vstore, model against transistors, 0.35 V input, 25 nA | at most 30 |  | mV |  |  |  | not measured |
+| Failed checks of the hand-over sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Setup slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Ring frequency on the loaded vck, 0.30 V input | at least 25 | 14.776 | kHz | slow vdd=0.3 | 14.776 | 14.776 | missed on the schematic |
+| Ring frequency at 0.38 V input | at most 10000 | 1012.2 | kHz | fast vdd=0.38 | 1012.2 | 1012.2 | met on the schematic |
+| Non-overlap dead time, least of both edges, share of the half period | at least 5 | 11.084 | % | fast | 11.084 | 30.772 | met on the schematic |
+| Peak vstore in regulation, 0.38 V input, 25 nA | at most 1.9 | 1.3352 | V | fast vdd=0.38 | 1.3352 | 1.3352 | met on the schematic |
+| v_ok while pwr_off is high and vstore is held at 1.2 V, falling trip above 1.2 V | at least 1 | 1.1985 | V | slow vdd=0.35 vhi=1.08 | 1.1985 | 1.1999 | met on the schematic |
+| Input current magnitude, pwr_off at 1.08 V, vstore held at 1.2 V | at most 5 | 0.097884 | nA | fast vdd=0.35 vhi=1.08 | 0.097884 | 0.097884 | met on the schematic |
+| v_ok rises as vstore ramps from 0 to 1.45 V in 80 ms (1 when it does) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| v_ok rises on the 80 ms ramp, mismatch at typical | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
+| Settle bench ends with its mean moving less than 2 mV between the last two windows (1 when it does) | at least 1 | 0 |  | slow vdd=0.3 | 0 | 1 | missed on the schematic |
+| Efficiency bench ends settled over whole regulation cycles (1 when it does) | at least 1 | 1 |  | tt vdd=0.35 | 1 | 1 | met on the schematic |
+| Wakeup bench ends settled (1 when it does) | at least 1 | 1 |  | tt vdd=0.3 | 1 | 1 | met on the schematic |
+
 <!-- end of results -->
 
 ## Quick start
@@ -46,7 +93,7 @@ the pending list.
 | `make BENCH CORNER=slow` | one bench at one corner while designing (settle, effic, start, offleak, ctrlpow, wakeup, ring, pump, detector, ramp, rampslow, detstep) |
 | `make devices-table` | rewrites doc/devices.rst from the devices bench |
 
-`.ci/run` installs what CI needs into a virtual environment and calls `make test`.
+`.ci/run` installs what CI needs into a virtual environment and calls `make test`. The whole run took about 22 minutes on 8 cores, most of it the slow-corner settle and effic runs; bench times are in the table of benches below.
 
 ## Ports
 
@@ -89,18 +136,18 @@ output to its proportional share, and the detector's latches to the state that a
 periods, and ends on a settling test over whole regulation cycles, or whole clock cycles where the
 pump does not skip (scripts/whole.py).
 
-| Bench | Deck | Figures |
-|---|---|---|
-| settle | benches/settle.sp | settled vstore at 0.30 V, v_ok rise and falls, 300 periods |
-| effic | benches/effic.sp | efficiency at 0.35 V and 25 nA over whole regulation cycles, peak vstore, 1500 periods |
-| start | benches/start.sp | first phase edge reaching 90% of the vin pin after the input step |
-| offleak | benches/offleak.sp | input current and v_ok with pwr_off high and vstore held at 1.2 V |
-| ctrlpow | benches/ctrlpow.sp | ring, non-overlap logic and detector power at 0.35 V with no load |
-| wakeup | benches/wakeup.sp | cold start from 0 V at 0.30 V input |
-| ring | benches/ring.sp | ring frequency, dead time, header drop, stop test, on the real pump |
-| pump | benches/pump.sp | the pump alone on ideal phases: output, efficiency, power-off and idle leakage |
-| detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the ripple of 0.30 and 0.38 V input |
-| ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop delay |
+| Bench | Deck | Figures | Longest run in CI |
+|---|---|---|---|
+| settle | benches/settle.sp | settled vstore at 0.30 V, v_ok rise and falls, 300 periods | 616 s (slow) |
+| effic | benches/effic.sp | efficiency at 0.35 V and 25 nA over whole regulation cycles, peak vstore, 1500 periods | 847 s (slow, 0 C) |
+| start | benches/start.sp | first phase edge reaching 90% of the vin pin after the input step | 20 s (fast) |
+| offleak | benches/offleak.sp | input current and v_ok with pwr_off high and vstore held at 1.2 V | 2 s |
+| ctrlpow | benches/ctrlpow.sp | ring, non-overlap logic and detector power at 0.35 V with no load | 202 s (tt) |
+| wakeup | benches/wakeup.sp | cold start from 0 V at 0.30 V input | 317 s (tt) |
+| ring | benches/ring.sp | ring frequency, dead time, header drop, stop test, on the real pump | 28 s (fast, 0.38 V) |
+| pump | benches/pump.sp | the pump alone on ideal phases: output, efficiency, power-off and idle leakage | not in CI (no row) |
+| detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the ripple of 0.30 and 0.38 V input | 112 s a sample, 30 samples |
+| ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop delay | 2 s (detstep not run, see pending) |
 
 The start bench takes 90% of the vin pin, which sags while the precharge diodes charge the stages,
 and also prints the time to 90% of the source step (first_edge_step_us) where it is reached.
