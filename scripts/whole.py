@@ -16,8 +16,8 @@ SETTLED_MV = 2.0
 VSTORE_FLOOR = 0.6
 
 
-def half(value):
-    return 0.5 * float(np.max(value))
+def clock_edges(w):
+    return waves.crossings(w["time"], w["ck"], 0.5 * float(np.max(w["ck"])))
 
 
 def logic(w, name):
@@ -31,8 +31,7 @@ def edges_for_means(w):
         stops = waves.crossings(w["time"], logic(w, "stop"), 0.0)
         if len(stops) >= 2 * REGULATION_CYCLES + 1:
             return stops, REGULATION_CYCLES, "regulation"
-    clock = waves.crossings(w["time"], w["ck"], half(w["ck"]))
-    return clock, CLOCK_CYCLES, "clock"
+    return clock_edges(w), CLOCK_CYCLES, "clock"
 
 
 def settled_mean(w, name):
@@ -93,7 +92,7 @@ def ctrlpow(w):
     if len(stops) >= 2:
         edges, count, kind = stops, min(len(stops) - 1, REGULATION_CYCLES), "regulation"
     else:
-        edges, count, kind = waves.crossings(w["time"], w["ck"], half(w["ck"])), CLOCK_CYCLES, "clock"
+        edges, count, kind = clock_edges(w), CLOCK_CYCLES, "clock"
     window = waves.last_cycles(edges, count)
     t = w["time"]
     p_ring = waves.mean(t, w["vin"] * w["iring"] - w["vck"] * w["idrv"], *window)
