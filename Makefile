@@ -9,17 +9,17 @@ AT_start := vdd=0.30
 AT_effic := vdd=0.35
 AT_offleak := vdd=0.35
 AT_ctrlpow := vdd=0.35
-AT := $(AT_$(MAKECMDGOALS))
 
 BENCHES := settle effic start offleak ctrlpow wakeup detector ramp rampslow detstep ring pump devices
 
-.PHONY: sim test pytest signoff devices-table $(BENCHES)
+.PHONY: sim test pytest signoff devices-table loss $(BENCHES)
 
 sim:
 	signoff sim $(CONFIG) wakeup --corner tt --at vdd=0.30
 
+# AT on the command line overrides every goal's own input
 $(BENCHES):
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(AT),--at $(AT))
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(or $(AT),$(AT_$@)),--at $(or $(AT),$(AT_$@)))
 
 test: pytest signoff
 
@@ -31,3 +31,15 @@ signoff:
 
 devices-table:
 	$(PYTHON) scripts/device_table.py
+
+# loss budget of the blocks with vstore held, clock stopped and running; not part of sign-off
+LOSS := build/loss
+LOSS_SIM := signoff sim benches/loss.toml loss --schematic -j 3 --at stopped=0,1
+
+loss:
+	$(PYTHON) scripts/loss.py probes benches/loss_blocks.sp xpump $(LOSS)
+	$(LOSS_SIM) --corner tt --out $(LOSS)/tt27
+	$(LOSS_SIM) --corner slow --out $(LOSS)/ss0
+	$(LOSS_SIM) --corner slow --at temp=70 --at vdd=0.35 --out $(LOSS)/ss70
+	$(LOSS_SIM) --corner fast --at vdd=0.30,0.35 --out $(LOSS)/ff70
+	$(PYTHON) scripts/loss.py table $(LOSS)

@@ -1,14 +1,10 @@
 * ctrlpow: ring, non-overlap logic and detector power, no load
 
-.param trim_code=4
-
 * harvester: ideal step behind 10 kohm, 1 us edge
 vsrc vsrc 0 pwl(0 0 1u {vdd})
 rsrc vsrc vin 10k
 vpwroff pwr_off 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+.include benches/trim.sp
 
 * blocks as in the top cell, with ammeters on the ring, drivers and detector
 vmring vin vin_ring 0
@@ -28,37 +24,11 @@ set wr_singlescale
 set wr_vecnames
 save v(vsrc) v(vin) v(vck) v(vstore) v(stop) v(ck) i(vmring) i(vmdrv) i(vmdet)
 
-* probe the ring period, then run a set number of periods
+* ring period, then the run
 let cycles = 2500
-let tprobe = 10u
-stop when time > $&tprobe
-tran 0.1u 10
-repeat 10
-  let level = 0.5 * vecmax(v(vsrc))
-  let hi = v(ck) gt level
-  let n = length(hi)
-  let rises = mean(hi[1,n-1] gt hi[0,n-2]) * (n - 1)
-  if rises ge 6
-    break
-  end
-  let tprobe = 2 * tprobe
-  delete all
-  stop when time > $&tprobe
-  resume
-end
-let clock_a = 0
-let clock_b = 0
-meas tran clock_a when v(ck)=$&level rise=2
-meas tran clock_b when v(ck)=$&level rise=6
-let period = (clock_b - clock_a) / 4
-if period le 0
-  echo "error: the ring gave no six edges"
-  quit
-end
-let tend = tprobe + cycles * period
-delete all
-stop when time > $&tend
-resume
+let least_s = 0
+set ring_clock = ck
+.include benches/period.sp
 
 let vin = v(vin)
 let iring = i(vmring)

@@ -14,13 +14,7 @@ bload vload 0 i = tanh(v(vload)/0.05) * (1n + 24n*0.5*(1 + tanh((v(v_ok) - 0.5*v
 vpwroff pwroff_drive 0 {pwroff_level}
 rpwroff pwroff_drive pwr_off 10k
 
-* trim straps through 100 kohm, code set by each bench
-btrim2 trim2_strap 0 v = {floor(trim_code/4)} * v(vstore)
-btrim1 trim1_strap 0 v = {floor(trim_code/2) - 2*floor(trim_code/4)} * v(vstore)
-btrim0 trim0_strap 0 v = {trim_code - 2*floor(trim_code/2)} * v(vstore)
-rtrim2 trim2_strap trim2 100k
-rtrim1 trim1_strap trim1 100k
-rtrim0 trim0_strap trim0 100k
+.include benches/trim.sp
 
 .include cells/cspump.sp
 xdut vin 0 vstore v_ok pwr_off trim2 trim1 trim0 cspump

@@ -1,8 +1,11 @@
 * offleak: input current with pwr_off high and vstore held at 1.2 V
 
-* trim code 7 has the highest falling trip, above 1.2 V on a legal die
-.param pwroff_level={vhi} trim_code=7 vin_start={vdd}
+.param pwroff_level={vhi} vin_start={vdd}
 .include benches/harness.sp
+
+* Code 7 replaces the fixture's code, because it has the highest falling trip,
+* above 1.2 V on a legal die.
+.param trim_code=7
 
 * boost converter holding vstore
 vhold hold 0 1.2

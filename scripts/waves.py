@@ -61,10 +61,30 @@ def last_cycles(edges, count):
     return float(edges[-count - 1]), float(edges[-1])
 
 
-def settling(time, value, edges, count):
-    """Mean over the last count cycles and its change from the count before."""
-    if len(edges) < 2 * count + 1:
-        raise WaveError(f"{len(edges)} edges, {2 * count} whole cycles wanted")
-    last = mean(time, value, *last_cycles(edges, count))
-    before = mean(time, value, *last_cycles(edges[:-count], count))
-    return last, last - before
+def window_before(edges, end, count, least):
+    """Shortest window of whole cycles ending at edges[end], at least count cycles and least seconds."""
+    start = end - count
+    while start >= 0 and edges[end] - edges[start] < least * (1 - 1e-9):
+        start -= 1
+    if start < 0:
+        raise WaveError(f"no {count} whole cycles of at least {least:g} s end at {edges[end]:g} s")
+    return start
+
+
+def last_windows(edges, count, least):
+    """The last two windows of whole cycles, each at least count cycles and least seconds, latest first."""
+    if count < 1 or len(edges) < 2:
+        raise WaveError(f"{len(edges)} edges, {count} whole cycles wanted")
+    end = len(edges) - 1
+    start = window_before(edges, end, count, least)
+    before = window_before(edges, start, count, least)
+    return (float(edges[start]), float(edges[end])), (float(edges[before]), float(edges[start]))
+
+
+def settling(time, value, windows):
+    """Mean over the last window, its change from the window before, and that change a second."""
+    last, before = windows
+    now = mean(time, value, *last)
+    change = now - mean(time, value, *before)
+    spacing = 0.5 * (last[0] + last[1] - before[0] - before[1])
+    return now, change, change / spacing

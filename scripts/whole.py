@@ -10,10 +10,20 @@ import numpy as np
 
 import waves
 
+# settling test: the last two windows of whole cycles, each at least five time
+# constants of the store (20 pF on 2 MOhm), must agree in mean and in drift
 CLOCK_CYCLES = 10
 REGULATION_CYCLES = 2
+WINDOW_S = 200e-6
 SETTLED_MV = 2.0
+DRIFT_MV_PER_MS = 5.0
+
 VSTORE_FLOOR = 0.6
+
+# first edge: a phase swinging between these shares of the settled vin
+EDGE_LOW = 0.1
+EDGE_HIGH = 0.9
+VIN_SETTLED_SHARE = 0.25
 
 
 def clock_edges(w):
@@ -25,20 +35,31 @@ def logic(w, name):
     return np.where(w["vstore"] > VSTORE_FLOOR, w[name] - 0.5 * w["vstore"], -1.0)
 
 
-def edges_for_means(w):
-    """Whole regulation cycles where the pump skips, else whole clock cycles."""
-    if "stop" in w:
-        stops = waves.crossings(w["time"], logic(w, "stop"), 0.0)
-        if len(stops) >= 2 * REGULATION_CYCLES + 1:
-            return stops, REGULATION_CYCLES, "regulation"
-    return clock_edges(w), CLOCK_CYCLES, "clock"
+def stop_rises(w):
+    if "stop" not in w:
+        return np.array([])
+    return waves.crossings(w["time"], logic(w, "stop"), 0.0)
 
 
-def settled_mean(w, name):
-    edges, count, kind = edges_for_means(w)
-    value, change = waves.settling(w["time"], w[name], edges, count)
-    window = waves.last_cycles(edges, count)
-    return value, change, window, kind
+def settling_windows(w):
+    """Whole clock cycles where the pump runs freely over both windows, else whole regulation cycles."""
+    stops = stop_rises(w)
+    try:
+        windows = waves.last_windows(clock_edges(w), CLOCK_CYCLES, WINDOW_S)
+        if not np.any(stops >= windows[1][0]):
+            return windows, "clock"
+    except waves.WaveError:
+        if not len(stops):
+            raise
+    return waves.last_windows(stops, REGULATION_CYCLES, WINDOW_S), "regulation"
+
+
+def high_throughout(w, name, start, stop):
+    t = w["time"]
+    inside = (t >= start) & (t <= stop)
+    level = logic(w, name)
+    edges = np.interp([start, stop], t, level)
+    return bool(np.all(level[inside] > 0) and np.all(edges > 0))
 
 
 def vok_edges(w):
@@ -51,19 +72,29 @@ def vok_edges(w):
 
 
 def settled_figures(w):
-    vout, change, window, kind = settled_mean(w, "vstore")
+    """Figures of the whole run, then the settling test if v_ok held the load on over both
+    windows, then the settled figures if the test passed."""
+    windows, kind = settling_windows(w)
     rises, falls = vok_edges(w)
     figures = {
-        "vout_v": vout,
-        "settle_mv": 1e3 * change,
-        "settled": int(abs(1e3 * change) < SETTLED_MV),
         "vok_rise": int(len(rises) > 0),
         "vok_falls": len(falls),
         "regulating": int(kind == "regulation"),
+        "window_us": 1e6 * (windows[0][1] - windows[0][0]),
     }
     if len(rises):
         figures["vok_rise_us"] = 1e6 * rises[0]
-    return figures, window
+    loaded = high_throughout(w, "vok", windows[1][0], windows[0][1])
+    figures["vok_high"] = int(loaded)
+    if not loaded:
+        return figures, None
+    vout, change, drift = waves.settling(w["time"], w["vstore"], windows)
+    settled = abs(1e3 * change) < SETTLED_MV and abs(drift) < DRIFT_MV_PER_MS
+    figures.update({"settle_mv": 1e3 * change, "drift_mv_ms": drift, "settled": int(settled)})
+    if not settled:
+        return figures, None
+    figures["vout_v"] = vout
+    return figures, windows[0]
 
 
 def settle(w):
@@ -72,6 +103,9 @@ def settle(w):
 
 def effic(w):
     figures, window = settled_figures(w)
+    figures["vpeak_v"] = float(np.max(w["vstore"]))
+    if window is None:
+        return figures
     t = w["time"]
     p_in = waves.mean(t, w["vin"] * w["iin"], *window)
     p_out = waves.mean(t, w["vstore"] * w["iload"], *window)
@@ -81,7 +115,6 @@ def effic(w):
         "eff_pct": 100 * p_out / p_in,
         "pin_nw": 1e9 * p_in,
         "pout_nw": 1e9 * p_out,
-        "vpeak_v": float(np.max(w["vstore"])),
     })
     return figures
 
@@ -106,15 +139,38 @@ def ctrlpow(w):
 
 
 def start(w):
-    """First phase edge reaching 90% of the vin pin, which sags while the stages precharge."""
-    phase = np.maximum(w["ph1"], w["ph2"])
-    edges = waves.crossings(w["time"], phase - 0.9 * w["vin"], 0.0)
-    if not len(edges):
-        raise waves.WaveError("no phase reached 90% of vin")
-    figures = {"first_edge_us": 1e6 * edges[0]}
-    step = waves.crossings(w["time"], phase, 0.9 * float(os.environ["SIGNOFF_VDD"]))
-    if len(step):
-        figures["first_edge_step_us"] = 1e6 * step[0]
+    """First phase edge after the input step.
+
+    The settled vin is the mean of the vin pin over the last quarter of the run. A phase
+    counts once it has been below 10% of that value after the pin first reached 90% of
+    it, and its edge is its next rise through 90%. A phase that comes up with the clock
+    rail during the input ramp is therefore no edge, nor is any falling edge.
+    """
+    t = w["time"]
+    tail = t >= t[-1] - VIN_SETTLED_SHARE * (t[-1] - t[0])
+    vin = waves.mean(t, w["vin"], float(t[tail][0]), float(t[-1]))
+    if vin <= 0:
+        raise waves.WaveError(f"settled vin {vin:g} V is not positive")
+    ready = waves.crossings(t, w["vin"], 0.9 * vin)
+    ready = float(ready[0]) if len(ready) else float(t[0])
+    figures = {"vin_settled_v": vin}
+    edges, lows, highs = [], [], []
+    for name in ("ph1", "ph2"):
+        phase = w[name]
+        after = t >= ready
+        lows.append(float(np.min(phase[after])))
+        highs.append(float(np.max(phase[after])))
+        low = np.nonzero(after & (phase < EDGE_LOW * vin))[0]
+        if not len(low):
+            continue
+        rises = waves.crossings(t[low[0]:], phase[low[0]:], EDGE_HIGH * vin)
+        if len(rises):
+            edges.append(float(rises[0]))
+    if edges:
+        figures["first_edge_us"] = 1e6 * min(edges)
+    else:
+        figures["phase_low_pct"] = 100 * min(lows) / vin
+        figures["phase_high_pct"] = 100 * max(highs) / vin
     return figures
 
 

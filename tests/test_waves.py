@@ -54,44 +54,82 @@ def test_last_cycles_needs_enough_edges():
         waves.last_cycles(edges, 3)
 
 
-def test_settling_sees_a_rising_mean():
-    t = np.linspace(0, 40e-6, 40001)
-    value = 1.0 + 1e-3 * t / 1e-6
-    edges = np.arange(0, 41) * 1e-6
-    last, change = waves.settling(t, value, edges, 10)
-    assert last == pytest.approx(1.035, abs=1e-5)
-    assert change == pytest.approx(10e-3, rel=1e-3)
+def test_windows_hold_both_the_cycles_and_the_time():
+    fast = np.arange(0, 101) * 10e-6
+    assert np.array(waves.last_windows(fast, 10, 200e-6)) == pytest.approx(
+        np.array(((800e-6, 1000e-6), (600e-6, 800e-6))))
+    slow = np.arange(0, 31) * 50e-6
+    assert np.array(waves.last_windows(slow, 10, 200e-6)) == pytest.approx(
+        np.array(((1000e-6, 1500e-6), (500e-6, 1000e-6))))
 
 
-def clocked(t, vstore, **extra):
-    columns = {"time": t, "vstore": vstore, "ck": square(t, 1e-6, 0.5, 0.3)}
+def test_windows_need_room_for_two():
+    edges = np.arange(0, 30) * 10e-6
+    with pytest.raises(waves.WaveError):
+        waves.last_windows(edges, 10, 200e-6)
+
+
+def test_settling_of_a_rising_mean():
+    t = np.linspace(0, 1e-3, 10001)
+    value = 1.0 + 3.0 * t
+    windows = ((0.8e-3, 1e-3), (0.4e-3, 0.8e-3))
+    last, change, drift = waves.settling(t, value, windows)
+    assert last == pytest.approx(1.0027, abs=1e-6)
+    assert change == pytest.approx(0.9e-3, rel=1e-3)
+    assert drift == pytest.approx(3.0, rel=1e-3)
+
+
+def clocked(t, vstore, period=2e-6, **extra):
+    columns = {"time": t, "vstore": vstore, "ck": square(t, period, 0.5, 0.3)}
     columns.update(extra)
     return columns
 
 
+def loaded(t, vstore, vok=None, **extra):
+    vok = np.where(t > 0, vstore, 0.0) if vok is None else vok
+    return clocked(t, vstore, vok=vok, vin=np.full_like(t, 0.35), **extra)
+
+
 def test_effic_known_powers(tmp_path):
-    t = np.linspace(0, 40e-6, 40001)
-    columns = clocked(t, np.full_like(t, 1.5), vok=np.full_like(t, 1.5),
-                      vin=np.full_like(t, 0.35), iin=np.full_like(t, 300e-9),
-                      iload=np.full_like(t, 25e-9))
+    t = np.linspace(0, 600e-6, 60001)
+    columns = loaded(t, np.full_like(t, 1.5), iin=np.full_like(t, 300e-9),
+                     iload=np.full_like(t, 25e-9))
     columns["vstore"][100] = 1.7
     figures = whole.effic(waves.read(write(tmp_path / "w.txt", columns)))
     assert figures["eff_pct"] == pytest.approx(100 * 37.5 / 105, rel=1e-3)
     assert figures["vpeak_v"] == pytest.approx(1.7)
-    assert figures["settled"] == 1
+    assert figures["settled"] == 1 and figures["vok_high"] == 1
 
 
 def test_effic_refuses_reversed_input_current(tmp_path):
-    t = np.linspace(0, 40e-6, 4001)
-    columns = clocked(t, np.full_like(t, 1.5), vok=np.full_like(t, 1.5),
-                      vin=np.full_like(t, 0.35), iin=np.full_like(t, -300e-9),
-                      iload=np.full_like(t, 25e-9))
+    t = np.linspace(0, 600e-6, 6001)
+    columns = loaded(t, np.full_like(t, 1.5), iin=np.full_like(t, -300e-9),
+                     iload=np.full_like(t, 25e-9))
     with pytest.raises(waves.WaveError):
         whole.effic(waves.read(write(tmp_path / "w.txt", columns)))
 
 
+def test_effic_unsettled_prints_no_efficiency(tmp_path):
+    t = np.linspace(0, 600e-6, 6001)
+    columns = loaded(t, 1.5 - 10.0 * t, iin=np.full_like(t, 300e-9), iload=np.full_like(t, 25e-9))
+    figures = whole.effic(waves.read(write(tmp_path / "w.txt", columns)))
+    assert figures["vok_high"] == 1 and figures["settled"] == 0
+    assert "eff_pct" not in figures and "vout_v" not in figures
+
+
+def test_effic_without_the_load_prints_no_efficiency(tmp_path):
+    t = np.linspace(0, 600e-6, 6001)
+    vok = np.where(t < 350e-6, 1.5, 0.0)
+    columns = loaded(t, np.full_like(t, 1.5), vok=vok, iin=np.full_like(t, 300e-9),
+                     iload=np.full_like(t, 1e-9))
+    figures = whole.effic(waves.read(write(tmp_path / "w.txt", columns)))
+    assert figures["vok_high"] == 0
+    assert "eff_pct" not in figures and "settled" not in figures
+    assert figures["vpeak_v"] == pytest.approx(1.5)
+
+
 def test_settle_counts_vok_edges_in_both_orders(tmp_path):
-    t = np.linspace(0, 40e-6, 40001)
+    t = np.linspace(0, 600e-6, 60001)
     vstore = np.full_like(t, 1.3)
     rise_then_fall = np.where((t > 5e-6) & (t < 20e-6), 1.3, 0.0)
     figures = whole.settle(waves.read(write(tmp_path / "a.txt", clocked(t, vstore, vok=rise_then_fall))))
@@ -103,42 +141,143 @@ def test_settle_counts_vok_edges_in_both_orders(tmp_path):
     assert figures["vok_rise_us"] == pytest.approx(20, abs=0.01)
 
 
+def test_settle_needs_vok_over_both_windows(tmp_path):
+    t = np.linspace(0, 600e-6, 60001)
+    vstore = np.full_like(t, 1.3)
+    for vok in (np.where(t < 500e-6, 1.3, 0.0), np.where(t > 250e-6, 1.3, 0.0)):
+        figures = whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, vstore, vok=vok))))
+        assert figures["vok_high"] == 0
+        assert not {"vout_v", "settled", "settle_mv"} & set(figures)
+    figures = whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, vstore, vok=np.where(t > 150e-6, 1.3, 0.0)))))
+    assert figures["vok_high"] == 1
+    assert figures["vout_v"] == pytest.approx(1.3)
+
+
+def test_settle_a_store_still_falling_like_the_fast_corner(tmp_path):
+    t = np.linspace(0, 600e-6, 60001)
+    vstore = 1.15 - 0.13 * (1 - np.exp(-t / 300e-6))
+    figures = whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, vstore, vok=vstore))))
+    assert figures["settled"] == 0 and "vout_v" not in figures
+    change = 0.13 * 300e-6 / 200e-6 * (2 * np.exp(-4 / 3) - np.exp(-2) - np.exp(-2 / 3))
+    expected = change / 200e-6
+    assert figures["drift_mv_ms"] == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_a_slow_drift_within_two_millivolts(tmp_path):
+    t = np.linspace(0, 600e-6, 60001)
+    vstore = 1.3 - 8.0 * t
+    figures = whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, vstore, vok=vstore))))
+    assert abs(figures["settle_mv"]) < whole.SETTLED_MV
+    assert figures["drift_mv_ms"] == pytest.approx(-8.0, rel=1e-2)
+    assert figures["settled"] == 0 and "vout_v" not in figures
+    figures = whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, 1.3 + 2.0 * t, vok=vstore))))
+    assert figures["settled"] == 1
+    assert figures["vout_v"] == pytest.approx(1.3 + 2.0 * 500e-6, abs=1e-5)
+
+
 def test_logic_ignores_a_discharged_store(tmp_path):
-    t = np.linspace(0, 40e-6, 40001)
+    t = np.linspace(0, 600e-6, 60001)
     vstore = np.where(t < 20e-6, 0.2 * t / 20e-6, 1.3)
     vok = np.where(t < 20e-6, 0.15 * np.sin(t / 1e-7) ** 2, 0.0)
     figures = whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, vstore, vok=vok))))
     assert figures["vok_rise"] == 0
 
 
-def test_settle_means_over_regulation_cycles(tmp_path):
-    t = np.linspace(0, 100e-6, 100001)
-    saw = 1.45 + 0.1 * ((t % 10e-6) / 10e-6)
-    stop = np.where((t % 10e-6) > 8e-6, saw, 0.0)
+def sawtooth(t, period, low=1.45, high=1.55):
+    saw = low + (high - low) * ((t % period) / period)
+    return saw, np.where((t % period) > 0.8 * period, saw, 0.0)
+
+
+def test_settle_a_settled_sawtooth_over_regulation_cycles(tmp_path):
+    t = np.linspace(0, 2e-3, 200001)
+    saw, stop = sawtooth(t, 150e-6)
     figures = whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, saw, vok=saw, stop=stop))))
     assert figures["regulating"] == 1
+    assert figures["window_us"] == pytest.approx(300, abs=0.1)
     assert figures["vout_v"] == pytest.approx(1.50, abs=1e-3)
+    assert figures["settled"] == 1
 
 
-def test_start_first_edge_either_phase(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "0.30")
+def test_settle_a_sawtooth_whose_mean_still_falls(tmp_path):
+    t = np.linspace(0, 2e-3, 200001)
+    saw, stop = sawtooth(t, 150e-6)
+    saw = saw - 10.0 * t
+    figures = whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, saw, vok=saw, stop=stop))))
+    assert figures["regulating"] == 1
+    assert figures["drift_mv_ms"] == pytest.approx(-10.0, rel=0.02)
+    assert figures["settled"] == 0 and "vout_v" not in figures
+
+
+def test_settle_fails_when_regulation_leaves_no_two_windows(tmp_path):
+    t = np.linspace(0, 600e-6, 60001)
+    saw, stop = sawtooth(t, 150e-6)
+    with pytest.raises(waves.WaveError):
+        whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, saw, vok=saw, stop=stop))))
+
+
+def run_start(tmp_path, ph1, ph2, vin, t):
+    return whole.start(waves.read(write(tmp_path / "w.txt", {"time": t, "ph1": ph1, "ph2": ph2, "vin": vin})))
+
+
+def test_start_first_edge_either_phase(tmp_path):
     t = np.linspace(0, 200e-6, 20001)
     early = np.clip((t - 40e-6) / 10e-6, 0, 1) * 0.3
     late = np.clip((t - 80e-6) / 10e-6, 0, 1) * 0.3
     vin = np.full_like(t, 0.28)
     for ph1, ph2 in ((early, late), (late, early)):
-        figures = whole.start(waves.read(write(tmp_path / "w.txt", {"time": t, "ph1": ph1, "ph2": ph2, "vin": vin})))
+        figures = run_start(tmp_path, ph1, ph2, vin, t)
         assert figures["first_edge_us"] == pytest.approx(48.4, abs=0.05)
-        assert figures["first_edge_step_us"] == pytest.approx(49, abs=0.05)
+        assert figures["vin_settled_v"] == pytest.approx(0.28)
 
 
-def test_start_without_an_edge_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "0.30")
-    t = np.linspace(0, 200e-6, 201)
-    flat = np.full_like(t, 0.2)
+def test_start_a_phase_that_powers_up_high_is_no_edge(tmp_path):
+    t = np.linspace(0, 100e-6, 100001)
+    vin = 0.27 * np.clip(t / 1e-6, 0, 1)
+    follows = np.where(t < 40e-6, 0.95 * vin, 0.02)
+    toggles = np.where(t < 41e-6, 0.02, 0.02 + 0.25 * np.clip((t - 41e-6) / 2e-6, 0, 1))
+    for ph1, ph2 in ((follows, toggles), (toggles, follows)):
+        figures = run_start(tmp_path, ph1, ph2, vin, t)
+        assert figures["first_edge_us"] == pytest.approx(41 + 2 * (0.243 - 0.02) / 0.25, abs=0.01)
+
+
+def test_start_a_falling_edge_is_no_edge(tmp_path):
+    t = np.linspace(0, 100e-6, 100001)
     vin = np.full_like(t, 0.3)
-    with pytest.raises(waves.WaveError):
-        whole.start(waves.read(write(tmp_path / "w.txt", {"time": t, "ph1": flat, "ph2": flat, "vin": vin})))
+    falls = 0.3 * np.clip((30e-6 - t) / 2e-6, 0, 1)
+    rises = 0.3 * np.clip((t - 60e-6) / 2e-6, 0, 1)
+    for ph1, ph2 in ((falls, rises), (rises, falls)):
+        figures = run_start(tmp_path, ph1, ph2, vin, t)
+        assert figures["first_edge_us"] == pytest.approx(61.8, abs=0.01)
+        figures = run_start(tmp_path, ph1 if ph1 is falls else np.zeros_like(t),
+                            ph2 if ph2 is falls else np.zeros_like(t), vin, t)
+        assert "first_edge_us" not in figures
+
+
+def test_start_a_phase_that_never_swings_low_enough(tmp_path):
+    t = np.linspace(0, 100e-6, 10001)
+    vin = np.full_like(t, 0.26)
+    ph1 = square(t, 2e-6, 0.5, 0.26) * 0.85 + 0.035
+    ph2 = 0.3 - ph1
+    figures = run_start(tmp_path, ph1, ph2, vin, t)
+    assert "first_edge_us" not in figures
+    assert figures["phase_low_pct"] == pytest.approx(100 * 0.035 / 0.26, rel=1e-3)
+
+
+def test_start_settled_vin_from_the_last_quarter(tmp_path):
+    t = np.linspace(0, 100e-6, 10001)
+    vin = np.where(t < 75e-6, 0.20, 0.28)
+    rises = 0.28 * np.clip((t - 20e-6) / 2e-6, 0, 1)
+    figures = run_start(tmp_path, rises, np.zeros_like(t), vin, t)
+    assert figures["vin_settled_v"] == pytest.approx(0.28, rel=1e-3)
+    assert "first_edge_us" not in figures
+
+
+def test_start_without_vin_fails(tmp_path):
+    t = np.linspace(0, 200e-6, 201)
+    path = write(tmp_path / "w.txt", {"time": t, "ph1": t, "ph2": t})
+    run = subprocess.run([sys.executable, SCRIPT, "start", str(path)], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert run.stdout == ""
 
 
 def test_offleak_magnitude_and_lowest_vok(tmp_path):
