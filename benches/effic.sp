@@ -11,8 +11,8 @@ set wr_vecnames
 save v(vsrc) v(vstore) v(v_ok) v(xdut.stop) v(xdut.ck) v(vin) i(vmin) i(vmload)
 
 * ring period, then the run
-let cycles = 300
-let least_s = 6m
+let cycles = 200
+let least_s = 4m
 set ring_clock = xdut.ck
 .include benches/period.sp
 

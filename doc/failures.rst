@@ -171,3 +171,60 @@ Vectors lost between analyses
 In ngspice a vector made with let after a tran belongs to that run's plot and is gone after the next
 analysis. Values carried across runs are kept in set strings or in vectors made before the first
 analysis.
+
+First edge taken from a power-up
+--------------------------------
+
+At ff 70 C and 0.30 V the start bench gave 1.22 us, inside the 1 us input ramp, because ph1 followed
+vck up and the script took the first crossing of 90% of the vin pin by either phase. The first real
+toggle came at 2.75 us. scripts/whole.py now counts a phase only once it has been below 10% of the
+settled vin (the mean of the vin pin over the last quarter of the run) after the pin first reached 90%
+of that value, and takes its next rise through 90%. With that rule the first cut has no first edge at
+ff 70 C and 0.30 V: the phases never fall below 12% of the settled vin (32 mV of 264 mV), because the
+final driver PMOS leaks against the NMOS that pulls the phase low.
+
+Settled figures taken without the load or before settling
+---------------------------------------------------------
+
+The settle and effic figures were taken whatever v_ok did, so a figure could come from the 1 nA load
+alone, and the settling test compared the means of the last two windows of ten clock cycles. At ff
+70 C and 0.30 V those windows were 20 us long while vstore fell 59 mV/ms with v_ok low, and the test
+passed with 1.04 V. Each settling window now spans at least ten clock cycles, or one whole regulation
+cycle where the pump skips, and at least 200 us, five time constants of 20 pF on 2 MΩ. The store is
+settled when the means of the last two windows differ by less than 2 mV and by less than 5 mV/ms. The
+script prints vok_high = 0 and no settled figures unless v_ok is high over both windows, and it prints
+no vout_v or efficiency unless the store is settled. The same run at ff 70 C now prints vok_high = 0 and
+leaves vout_settled unmeasured. The windows are set in time because the store's time constant and the
+regulation cycle do not scale with the clock, so settle runs at least 60 clock periods and 3 ms, and
+effic at least 200 periods and 4 ms. At ss 0 C that is 4 ms of simulated time for each, against 20 and
+25 ms before.
+
+Control power measured at trim code 0
+-------------------------------------
+
+The ctrlpow bench tied its trim pins to vss (code 0) while its parameter said 4. Both benches/harness.sp
+and benches/ctrlpow.sp now include benches/trim.sp, which holds the code and the straps. At code 4 the
+typical figure is 7.11 nW, against 6.55 nW at code 0.
+
+Two make goals lost their input voltage
+---------------------------------------
+
+The Makefile looked the input voltage up by the whole of $(MAKECMDGOALS), which names no bench when two
+are given, so ``make settle effic`` ran both without --at. The recipe now reads AT_$@ for each goal.
+
+Ring-period probe shared by include
+-----------------------------------
+
+ngspice's ``source`` command reads a file as a new circuit: a file holding only a .control block
+replaced the loaded circuit ("losing old state"), and a file of bare commands lost its first line as a
+title. An ``.include`` inside the .control block is spliced in before the block is parsed and works,
+and signoff inlines it like any other include. benches/period.sp is included that way by settle, effic,
+wakeup, ctrlpow and the loss deck.
+
+Switch direction from BSIM4 probes
+----------------------------------
+
+The first loss runs showed the pump's switches conducting forward and backwards in equal measure,
+because BSIM4's id probe in ngspice is the magnitude of the channel current in the device's effective
+orientation, positive whichever terminal is higher. The direction is now taken from the vds probe,
+which ngspice signs by device type.

@@ -13,7 +13,7 @@ import waves
 # settling test: the last two windows of whole cycles, each at least five time
 # constants of the store (20 pF on 2 MOhm), must agree in mean and in drift
 CLOCK_CYCLES = 10
-REGULATION_CYCLES = 2
+REGULATION_CYCLES = 1
 WINDOW_S = 200e-6
 SETTLED_MV = 2.0
 DRIFT_MV_PER_MS = 5.0

@@ -198,6 +198,15 @@ def test_settle_a_settled_sawtooth_over_regulation_cycles(tmp_path):
     assert figures["settled"] == 1
 
 
+def test_settle_one_long_regulation_cycle_a_window(tmp_path):
+    t = np.linspace(0, 2e-3, 200001)
+    saw, stop = sawtooth(t, 600e-6, low=1.40, high=1.52)
+    figures = whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, saw, vok=saw, stop=stop))))
+    assert figures["regulating"] == 1
+    assert figures["window_us"] == pytest.approx(600, abs=0.1)
+    assert figures["vout_v"] == pytest.approx(1.46, abs=1e-3)
+
+
 def test_settle_a_sawtooth_whose_mean_still_falls(tmp_path):
     t = np.linspace(0, 2e-3, 200001)
     saw, stop = sawtooth(t, 150e-6)
