@@ -28,6 +28,7 @@ ROWS = [
     ("vstore_v", "vstore held at (V)"),
     ("efficiency_pct", "efficiency at the held vstore (%)"),
     ("iin_na", "input current, total"),
+    ("iin_drift_pct", "input current, change from the quarter before (%)"),
     ("ring_na", "ring, header and stop synchroniser"),
     ("logic_na", "non-overlap logic"),
     ("drivers_na", "drivers"),
