@@ -55,7 +55,7 @@ class LossError(Exception):
 
 
 def mos_devices(cell_text):
-    """MOS instances of a cell: name, type, nodes, and junction area in um2."""
+    """MOS instances of a cell with their model, type, gate and body."""
     devices = []
     for line in cell_text.splitlines():
         words = line.split("$")[0].split()
@@ -71,8 +71,8 @@ def mos_devices(cell_text):
             "name": words[0],
             "model": model,
             "type": "n" if "__nfet_" in model else "p",
-            "drain": words[1], "gate": words[2], "source": words[3], "body": words[4],
-            "area_um2": float(params.get("ad", 0)) + float(params.get("as", 0)),
+            "gate": words[2],
+            "body": words[4],
         })
     return devices
 
@@ -226,8 +226,9 @@ def collect(folder):
     for path in sorted(glob.glob(os.path.join(folder, "**", "loss.json"), recursive=True)):
         with open(path) as handle:
             record = json.load(handle)
-        c = record["condition"]
-        runs[(c["process"], round(c["temp"]), round(c["vdd"], 3), c["stopped"])] = record["figures"]
+        condition = record["condition"]
+        key = (condition["process"], round(condition["temp"]), round(condition["vdd"], 3), condition["stopped"])
+        runs[key] = record["figures"]
     if not runs:
         raise LossError(f"no loss.json under {folder}")
     return runs
@@ -241,20 +242,20 @@ def number(value):
 
 def table(runs, stopped):
     """A reStructuredText simple table of one state, a column for each condition that was run."""
-    columns = [c for c in CONDITIONS if (c[0], c[1], c[2], stopped) in runs]
+    columns = [condition for condition in CONDITIONS if (*condition, stopped) in runs]
     if not columns:
         raise LossError("no run in this state")
-    figures = [runs[(p, t, v, stopped)] for p, t, v in columns]
+    results = [runs[(*condition, stopped)] for condition in columns]
     rows = []
     for key, label in ROWS:
         if key == "body":
-            blocks = sorted({name for run in figures for name in run if name.startswith("body_")})
+            blocks = sorted({name for result in results for name in result if name.startswith("body_")})
             rows += [(name, f"{label}, {name[5:-3]}") for name in blocks]
         else:
             rows.append((key, label))
-    body = [[label] + [number(run.get(key)) for run in figures]
-            for key, label in rows if any(run.get(key) is not None for run in figures)]
-    head = ["nA unless noted"] + [f"{p} {t} C {v:.2f} V" for p, t, v in columns]
+    body = [[label] + [number(result.get(key)) for result in results]
+            for key, label in rows if any(result.get(key) is not None for result in results)]
+    head = ["nA unless noted"] + [f"{process} {temp} C {vdd:.2f} V" for process, temp, vdd in columns]
     widths = [max(len(row[i]) for row in [head] + body) for i in range(len(head))]
     rule = "  ".join("=" * width for width in widths)
 

@@ -34,7 +34,7 @@ def test_devices_and_blocks_from_the_netlists():
     devices = loss.mos_devices(CELL)
     assert [d["name"] for d in devices] == ["xn1", "xp1", "xn2"]
     assert [d["type"] for d in devices] == ["n", "p", "n"]
-    assert devices[0]["area_um2"] == pytest.approx(17.4)
+    assert devices[0]["gate"] == devices[0]["body"] == "g"
     assert loss.block_instances(WIRING) == [("xring", "pair"), ("xpump", "pair")]
 
 
