@@ -187,19 +187,18 @@ Settled figures taken without the load or before settling
 ---------------------------------------------------------
 
 The settle and effic figures were taken whatever v_ok did, so a figure could come from the 1 nA load
-alone, and the settling test compared the means of the last two windows of ten clock cycles. At ff
-70 C and 0.30 V those windows were 20 us long while vstore fell 59 mV/ms with v_ok low, and the test
-passed with 1.04 V. Each settling window now spans at least ten clock cycles, or one whole regulation
-cycle where the pump skips, and at least 200 us, five time constants of 20 pF on 2 MΩ. The store is
-settled when the means of the last two windows differ by less than 2 mV and by less than 5 mV/ms. The
-script prints vok_high = 0 and no settled figures unless v_ok is high over both windows, and it prints
-no vout_v or efficiency unless the store is settled. The same run at ff 70 C now prints vok_high = 0 and
+alone, and the settling test compared the means of the last two windows of ten clock cycles. At ff 70 C
+and 0.30 V those windows were 20 us long while vstore fell 59 mV/ms with v_ok low, and the test passed
+with 1.04 V. Each settling window now spans at least ten clock cycles, or one whole regulation cycle
+where the pump skips, and at least 200 us, five time constants of 20 pF on 2 MΩ. The store is settled
+when the means of the last two windows differ by less than 2 mV and by less than 5 mV/ms. The script
+prints vok_high = 0 and no settled figures unless v_ok is high over both windows, and it prints no
+vout_v or efficiency unless the store is settled. The same run at ff 70 C now prints vok_high = 0 and
 leaves vout_settled unmeasured (vstore settles at 1.02 V there), and effic at ss 0 C and 0.35 V no
-longer prints the 25.7% that met its row, because vstore was still falling 14 mV/ms under the load.
-The windows are set in time because the store's time constant and the
-regulation cycle do not scale with the clock, so settle runs at least 60 clock periods and 3 ms, and
-effic at least 200 periods and 4 ms. At ss 0 C that is 4 ms of simulated time for each, against 20 and
-25 ms before.
+longer prints the 25.7% that met its row, because vstore was still falling 14 mV/ms under the load. The
+windows are set in time because the store's time constant and the regulation cycle do not scale with the
+clock, so settle runs at least 60 clock periods and 3 ms, and effic at least 200 periods and 4 ms. At ss
+0 C that is 4 ms of simulated time for each, against 20 and 25 ms before.
 
 Control power measured at trim code 0
 -------------------------------------
