@@ -127,40 +127,4 @@ xce1 ahead run ahs vss sky130_fd_pr__nfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0.122 
 * held low while stopped, so that a restart starts from "behind"
 xcrs ahead run_n vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* bottom plates, metal3 to substrate, 1.5% of 51 pF, four caps a phase
-cbp1 ph1 vss 3p
-cbp2 ph2 vss 3p
-
-* Well junctions are plain capacitors: the kit's pw2dn and pw2nd diode models
-* draw microamperes of false average current in a reverse-biased transient.
-* p-well to deep n-well (switches and restore pair), about 60 um2 each
-cpw1 vin s1 30f
-cpw2 s1 s2 30f
-cpw3 s2 s3 30f
-cpw4 s3 s4 30f
-* deep n-well and n-well to substrate
-cdnw1 s1 vss 60f
-cdnw2 s2 vss 60f
-cdnw3 s3 vss 60f
-cdnw4 s4 vss 60f
-* top-plate and gate-node wiring
-ct1a top1a vss 20f
-ct1b top1b vss 20f
-ct2a top2a vss 20f
-ct2b top2b vss 20f
-ct3a top3a vss 20f
-ct3b top3b vss 20f
-ct4a top4a vss 20f
-ct4b top4b vss 20f
-* boosted clock lines, four bootstrap plates each
-ck1 k1 vss 20f
-ck2 k2 vss 20f
-ck1b k1b vss 20f
-ck2b k2b vss 20f
-* stage-node wiring
-cs1 s1 vss 10f
-cs2 s2 vss 10f
-cs3 s3 vss 10f
-cs4 s4 vss 10f
-
 .ends
