@@ -31,3 +31,14 @@ signoff:
 
 devices-table:
 	$(PYTHON) scripts/device_table.py
+
+# pump core layout, drawn by its Magic script into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-png
+layout:
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccvd_pump.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	test -s build/layout/ccvd_pump.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
