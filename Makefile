@@ -43,3 +43,14 @@ loss:
 	$(LOSS_SIM) --corner slow --at temp=70 --at vdd=0.35 --out $(LOSS)/ss70
 	$(LOSS_SIM) --corner fast --at vdd=0.30,0.35 --out $(LOSS)/ff70
 	$(PYTHON) scripts/loss.py table $(LOSS)
+
+# pump core layout, drawn by its Magic script into build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-png
+layout:
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccvd_pump.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	test -s build/layout/ccvd_pump.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
