@@ -5,13 +5,16 @@ vsrc vsrc 0 pwl(0 {vin_start} 1u {vdd})
 rsrc vsrc vsense 10k
 vmin vsense vin 0
 
-* storage and load: 20 pF, 1 nA, and 24 nA once v_ok is high
+* storage and load: 20 pF, 1 nA, and iok (24 nA) once v_ok is high
+.param iok=24n
 cstore vstore 0 20p
 vmload vstore vload 0
-bload vload 0 i = tanh(v(vload)/0.05) * (1n + 24n*0.5*(1 + tanh((v(v_ok) - 0.5*v(vload) - 0.1)/0.02)))
+bload vload 0 i = tanh(v(vload)/0.05) * (1n + {iok}*0.5*(1 + tanh((v(v_ok) - 0.5*v(vload) - 0.1)/0.02)))
 
-* pwr_off from the 1.2 V domain through 10 kohm, level set by each bench
-vpwroff pwroff_drive 0 {pwroff_level}
+* pwr_off from the 1.2 V domain through 10 kohm, level set by each bench; it
+* falls at handback_s (after every run unless a bench sets it)
+.param handback_s=1
+vpwroff pwroff_drive 0 pwl(0 {pwroff_level} {handback_s} {pwroff_level} {handback_s+100n} 0)
 rpwroff pwroff_drive pwr_off 10k
 
 .include benches/trim.sp

@@ -98,7 +98,42 @@ def settled_figures(w):
 
 
 def settle(w):
-    return settled_figures(w)[0]
+    figures, window = settled_figures(w)
+    if "iin" in w:
+        burst = burst_current(w, window or settling_windows(w)[0][0])
+        if burst is not None:
+            figures["burst_iin_ua"] = 1e6 * burst
+    return figures
+
+
+def burst_current(w, window):
+    """Mean input current over the part of the window in which the clock runs (stop low)."""
+    t = w["time"]
+    inside = (t >= window[0]) & (t <= window[1])
+    running = inside & (logic(w, "stop") < 0) if "stop" in w else inside
+    if np.count_nonzero(running) < 2:
+        return None
+    weights = np.gradient(t)[running]
+    return float(np.sum(w["iin"][running] * weights) / np.sum(weights))
+
+
+def first_edges(w, after):
+    """For each time in after, the first full phase edge that follows it: a phase below
+    EDGE_LOW of the vin pin, then rising through EDGE_HIGH of it."""
+    t = w["time"]
+    found = []
+    for start in after:
+        best = None
+        for name in ("ph1", "ph2"):
+            phase = w[name] - EDGE_HIGH * w["vin"]
+            low = np.nonzero((t > start) & (w[name] < EDGE_LOW * w["vin"]))[0]
+            if not len(low):
+                continue
+            rises = waves.crossings(t[low[0]:], phase[low[0]:], 0.0)
+            if len(rises) and (best is None or rises[0] < best):
+                best = float(rises[0])
+        found.append(best)
+    return found
 
 
 def effic(w):
@@ -116,6 +151,50 @@ def effic(w):
         "pin_nw": 1e9 * p_in,
         "pout_nw": 1e9 * p_out,
     })
+    return figures
+
+
+def restart(w):
+    """Longest time from stop falling to the next full phase edge, over the run."""
+    falls = waves.crossings(w["time"], logic(w, "stop"), 0.0, rising=False)
+    edges = first_edges(w, falls)
+    delays = [edge - fall for fall, edge in zip(falls, edges) if edge is not None]
+    if len(delays) < len(falls):
+        raise waves.WaveError("a stop fall with no phase edge after it")
+    return max(delays) if delays else None
+
+
+def effic_and_restart(w):
+    figures = effic(w)
+    if "ph1" in w:
+        delay = restart(w)
+        if delay is not None:
+            figures["restart_us"] = 1e6 * delay
+    return figures
+
+
+def handback(w):
+    """vstore's drop after pwr_off falls, and v_ok's falls after it."""
+    t = w["time"]
+    falls = waves.crossings(t, w["pwroff"], 0.5 * float(np.max(w["pwroff"])), rising=False)
+    if not len(falls):
+        raise waves.WaveError("pwr_off never falls")
+    when = float(falls[0])
+    after = t >= when
+    if np.count_nonzero(after) < 2:
+        raise waves.WaveError("no samples after the hand-back")
+    before = float(np.interp(when, t, w["vstore"]))
+    low = float(np.min(w["vstore"][after]))
+    vok_falls = waves.crossings(t[after], logic(w, "vok")[after], 0.0, rising=False)
+    figures = {
+        "vstore_handback_v": before,
+        "s4_handback_v": float(np.interp(when, t, w["s4"])),
+        "drop_mv": 1e3 * (before - low),
+        "vok_falls": len(vok_falls),
+    }
+    back = np.nonzero(after & (t > t[after][np.argmin(w["vstore"][after])]) & (w["vstore"] >= before))[0]
+    if len(back):
+        figures["recover_us"] = 1e6 * (t[back[0]] - when)
     return figures
 
 
@@ -185,8 +264,8 @@ def offleak(w):
     }
 
 
-BENCHES = {"settle": settle, "wakeup": settle, "effic": effic,
-           "ctrlpow": ctrlpow, "start": start, "offleak": offleak}
+BENCHES = {"settle": settle, "wakeup": settle, "effic": effic_and_restart,
+           "ctrlpow": ctrlpow, "start": start, "offleak": offleak, "handback": handback}
 
 
 def main(argv):
