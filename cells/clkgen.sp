@@ -1,49 +1,66 @@
-.subckt clkgen vck vdrv vss ck ph1 ph2
+.subckt clkgen vb vbd vck vss c2 b2 c3 b3 c5 b5 db dc ph1 ph2 k1 k1b k2 k2b
 
-* Nmos are dynamic-threshold (body on gate, own p-well): the plain nmos at
-* 0.30 V and 0 C is twenty times weaker per square than the L=0.35 pmos.
-* Each nmos is at least 3.4 times the width of the pmos above it, because an
-* L=0.35 pmos leaks 48 nA/um when off at ff 70 C, against 71 nA/um from the nmos.
+* phase windows: ph1 from c3 delayed by the dead time to the fall of c3, ph2 the mirror
+xp1 ph1_on b3 dc vb vss nor2
+xp2 ph2_on c3 db vb vss nor2
 
-* clock inverse
-xckbn ckb ck vss ck sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xckbp ckb ck vck vck sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* boosted-clock windows, two ring taps inside each phase window
+xk1 k1_on b5 c2 vb vss nor2
+xk2 k2_on c5 b2 vb vss nor2
 
-* phase 1 rises only once phase 2 has fallen below the nor threshold
-xg1n g1 ck vss ck sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xg1m g1 ph2 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xg1p g1s ck vck vck sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xg1q g1 ph2 g1s vck sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* phase 1 driver
+* Gates swing 0 to vb: the off pmos sits 0.25 to 0.4 V above its source on vck, and
+* the nmos gets 0.55 to 0.76 V of drive.
+xg1p gate1 ph1_on vbd vbd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xg1n gate1 ph1_on vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf1p ph1 gate1 vck vck sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
+xf1n ph1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 
-* driver, phase 1
-xb1n b1 g1 vss g1 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb1p b1 g1 vdrv vdrv sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* final: 5 pF of bottom plates, top plates and switch gates a phase
-xf1n ph1 b1 vss b1 sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xf1p ph1 b1 vdrv vdrv sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* phase 2 driver
+xg2p gate2 ph2_on vbd vbd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xg2n gate2 ph2_on vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xf2p ph2 gate2 vck vck sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
+xf2n ph2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 
-* phase 2 rises only once phase 1 has fallen below the nor threshold
-xg2n g2 ckb vss ckb sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xg2m g2 ph1 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xg2p g2s ckb vck vck sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xg2q g2 ph1 g2s vck sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* driver, phase 2
-xb2n b2 g2 vss g2 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xb2p b2 g2 vdrv vdrv sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* final: 5 pF of bottom plates, top plates and switch gates a phase
-xf2n ph2 b2 vss b2 sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xf2p ph2 b2 vdrv vdrv sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
-
-* dynamic-threshold p-well junctions to deep n-well, estimated
-cjg1 g1 vss 25f
-cjb1 b1 vss 80f
-cjg2 g2 vss 25f
-cjb2 b2 vss 80f
-cjck ck vss 8f
-cjckb ckb vss 4f
+* boosted clocks, k1b and k2b one inverter behind k1 and k2
+xk1a k1_off k1_on vbd vss inv_small
+xk1d k1 k1_off vbd vss inv_k
+xk1c k1_dup k1_off vbd vss inv_small
+xk1e k1b k1_dup vbd vss inv_kb
+xk2a k2_off k2_on vbd vss inv_small
+xk2d k2 k2_off vbd vss inv_k
+xk2c k2_dup k2_off vbd vss inv_small
+xk2e k2b k2_dup vbd vss inv_kb
 
 * wiring, estimated
-cw1 b1 vss 10f
-cw2 b2 vss 10f
+cwg1 gate1 vss 10f
+cwg2 gate2 vss 10f
+cwph1 ph1_on vss 3f
+cwph2 ph2_on vss 3f
+cwk1 k1_on vss 3f
+cwk2 k2_on vss 3f
+.ends
+
+.subckt nor2 out a b vdd vss
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb out b mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna out a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb out b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt inv_small out in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* 0.31 pF of bootstrap plates and wiring
+.subckt inv_k out in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* 0.53 pF of bootstrap plates and wiring
+.subckt inv_kb out in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

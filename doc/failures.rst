@@ -171,3 +171,105 @@ Vectors lost between analyses
 In ngspice a vector made with let after a tran belongs to that run's plot and is gone after the next
 analysis. Values carried across runs are kept in set strings or in vectors made before the first
 analysis.
+
+Clock path, second cut
+======================
+
+The entries below were met while the clock path was rebuilt on the boosted rail vb.
+
+Resistor-starved inverters fell into the third harmonic
+-------------------------------------------------------
+
+A ring of inverters whose sources each went through their own res_xhigh_po (about 15 MΩ) compressed
+the spread to about 4 between ss 0 C and ff 70 C, but at ff 70 C its nodes never settled within a
+half period, swung only 0.17 to 0.72 V on a 0.76 V rail and ran in the third harmonic (three waves in
+the ring). Adding a finishing pair to each stage left every node at 0.50 V, a stable metastable point.
+Each starved stage is now followed by two plain inverters, so that every stage drives the next with a
+sharp, full edge.
+
+Shared degeneration latched with every node high
+------------------------------------------------
+
+With the nmos limiters on one shared resistor and a pmos current source in every stage, the ring stayed
+at ff 70 C with every node between 0.57 and 0.76 V: the shared current was split seven ways while
+each pmos source still gave its full current through partly open switches. The latch needs slow,
+partial inputs, so the buffered stages above removed it. The pmos switches of the starved stages are
+also L 1, because an L 0.35 switch with its gate at its source leaks 16.7 nA per square at ff 70 C,
+more than a limited nmos pulls down.
+
+Cross-coupled selector without gate drive in a cold start
+---------------------------------------------------------
+
+A plain cross-coupled pmos maximum selector between vck and s1 has both gates at the other input. In
+a cold start s1 sits near vck, both devices see no gate drive, and vb is fed only by their off
+current. The vck side is switched instead by a comparison of s1 (after its headers) with vck, whose
+threshold is 0.21 V at ss 0 C, 0.15 V at tt and 0.07 V at ff 70 C (scratch dc sweep).
+
+Phase swing lost across the headers and the driver
+--------------------------------------------------
+
+At ss 0 C and 0.30 V, with W 200 headers and a W 80 final pmos, the phases reached only 0.263 V while
+the switches transferred charge, 37 mV under vin, and rose in about 5 us because vck sagged 30 mV on
+every edge. The headers were widened to W 400. A decoupling capacitor on vck itself would be
+recharged at every restart, which at the regulation rate of a 20 pF store costs more than the
+delivered power, so the decoupling stays ahead of the stop header.
+
+Final driver pmos leaks while vb is not boosted
+-----------------------------------------------
+
+The final pmos of each phase has its source on vck and its gate on vb. While vb is not above vck, its
+gate sits at its source, and a W 200, L 0.35 device leaks about 14 uA at ff 70 C (16.7 nA per
+square). In a start from a discharged store at ff 70 C the phases then swung only between 0.36 and
+0.37 V. A W 40 final nmos, a vb fallback taken ahead of the stop header, and a vb doubler driven from
+the ring (7.2 pF flying capacitors, plates driven from vb and then from vck) were tried: the doubler
+with plates on vb returns to vb exactly the charge that its drivers take, and with plates on vck its
+top plates were not recharged through W 40 switches gated by 0.35 V. The final pmos is now W 100 and
+the nmos W 100, which gives full phases once vb is boosted. Not fixed for a start from a discharged
+store.
+
+The pump does not lift s1 with unboosted clocks
+-----------------------------------------------
+
+Started from 0 V at tt with the store held at 0 V for 150 us and then at 1.4 V (blocker open), the
+cascade stayed near vin (s1 0.25 to 0.38 V, s4 0.47 V after 300 us). With vb at vck the bootstrap
+kicks on the switch gates are about 0.25 V, the W 2 nmos switches then carry tens of nA against the
+0.6 uA that a 50 pF flying capacitor needs, and s1 never passes the comparison that would boost vb.
+The ring bench therefore starts from the preset cascade (stages at their share of 1.4 V). A start
+from a discharged store needs a boost that does not come from s1, or pump switches that work with
+vck-level kicks. Not fixed.
+
+Stop header gate charge from vstore
+-----------------------------------
+
+The stop header's gate is charged to vstore at every stop. At W 400 it is 1.2 pF, 1.7 pC a regulation
+cycle; at the 5 to 10 kHz regulation rate of a 20 pF store that is 8 to 17 nA from vstore. Not fixed;
+the header width trades this against its drop.
+
+Poly resistor without its temperature coefficient
+-------------------------------------------------
+
+res_xhigh_po's body is a behavioural resistor in ngspice, so its model's tc1 and tc2 are dropped, and
+numparam knows neither temper nor temp in an instance expression ("Undefined parameter [temper]").
+The limiter resistors scale their length by the kit's coefficients at the global parameter
+xhigh_temp, which a deck sets with "alterparam xhigh_temp = $temp" followed by reset. A test deck gave
+733 kΩ at 27 C and 659 kΩ at 70 C (ratio 0.899, against 0.899 from tc1 = -2.47e-3 and tc2 = 2.7e-6).
+A deck that omits the two lines simulates the resistors at 27 C.
+
+Dead time from one starved stage was uneven
+-------------------------------------------
+
+A single starved stage delaying c3 gave dead times of 2.2% and 13% of the half period at tt, because
+one edge of the delayed tap passed a pmos-limited transition and the other an nmos-limited one. Two
+stages in series, each at twice the ring's current, made the two dead times equal but 27.9% at ss
+0 C. At four times the ring's current and with no added load they are 16.1 and 16.9% at ss 0 C,
+9.2 and 9.7% at tt and 5.2 and 5.3% at ff 70 C (0.30 V): the delay stages are limited by their
+resistors at ff and by their transistors at ss, so the share still moves with the corner.
+
+Slow phase edges at ss 0 C
+--------------------------
+
+At ss 0 C and 0.30 V the phases rise in 3.5 us (18.8% of the half period) and vck sits 7 mV under vin,
+because the W 400 headers and the W 100 final pmos carry the switches' transfer current at 0.29 V of
+gate drive, with the decoupling ahead of the stop header. The late, slow edges also push ph1's
+fully-high point past the start of k1. Wider headers cost stop-gate charge from vstore, and a wider
+final pmos leaks more while vb is not boosted (see above). Not fixed.

@@ -112,8 +112,8 @@ Code 4 (trim2 high) is the untrimmed centre code; trips rise with the code, abou
 
 | Block | File | Contents |
 |---|---|---|
-| ring7 | cells/ring7.sp | power-off header, pwr_off pull-down, vck decoupling, stop synchroniser, seven-stage ring with a gated first stage, clock buffer |
-| clkgen | cells/clkgen.sp | clock inverse, two NOR gates that wait for the other phase to fall, two-stage drivers |
+| ring7 | cells/ring7.sp | power-off and stop headers, pwr_off pull-down, stop buffer on vstore, boosted rail vb (s1 headers, boost comparison, selector), limiter bias, seven-stage starved ring, dead-time delay |
+| clkgen | cells/clkgen.sp | NOR windows for the phases and the boosted clocks, phase drivers (pmos on vck, gates on vb), k-clock drivers |
 | ccvd_pump | cells/ccvd_pump.sp | four CCVD stages with 51 pF MIM flying capacitors, precharge diodes, output blocker and its gate control |
 | vdet | cells/vdet.sp | native-device reference, ratioed divider of dynamic-threshold units, v_ok and stop comparators with hysteresis, trim, pwr_off hold |
 | cspump | cells/cspump.sp | wiring of the four blocks |
