@@ -87,7 +87,89 @@ periods, holds the ring for ten periods to measure leakage, stops for at least 3
 Leakage is the input current while a 0.2 uA sink holds one ring node low, with the rails powered and
 the clock not switching.
 
-FIGURES_TABLE
+All figures below are from the schematic, made by
+``signoff sim signoff/cspump.toml ring --corner slow,tt,fast -j 3 --samples 0``. The slow column is
+ss 0 C at 0.30 V, typical is tt 27 C at 0.35 V, and fast is ff 70 C at 0.38 V unless a row names
+another input. Shares are of the half period. No mismatch samples were run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Typical
+     - Fast
+     - Limit
+   * - Ring frequency (kHz)
+     - 27.2
+     - 138.9
+     - 326.3 (279.3 at 0.30 V)
+     - at least 25 at slow, at most 10000 at fast
+   * - Dead time, least and greatest (%)
+     - 16.1, 16.9
+     - 7.4, 9.4
+     - 2.1, 4.0 (5.2, 5.3 at 0.30 V)
+     - 5 to 15
+   * - Phase edge, 10 to 90% (%)
+     - 18.8
+     - 2.5
+     - 3.0
+     - at most 5 at slow
+   * - Chain delay (%)
+     - 13.1
+     - 3.8
+     - 4.8
+     - at most 5 at slow
+   * - Least k margin over the longest phase edge
+     - -0.07
+     - 6.3
+     - 1.16 (-0.03 at 0.30 V)
+     - at least 1
+   * - Header drop, vin to vck (mV)
+     - 7.0
+     - 2.8
+     - 0.8
+     - at most 3 at slow
+   * - Mean vb while running (V)
+     - 0.50
+     - 0.57
+     - 0.54
+     -
+   * - Input current running into 1.4 V (uA)
+     - 0.11
+     - 1.81
+     - 3.64 (1.27 at 0.30 V)
+     - at most 2.5 at fast, 0.30 V
+   * - Input current with the ring held (uA)
+     - 0.008
+     - 1.64
+     - 3.59 (1.83 at 0.30 V)
+     - at most 0.3 at fast, 0.30 V
+   * - Ring, bias and logic power from vb (nW)
+     - 2.8
+     - 19.8
+     - 137
+     - at most 8 at typical
+   * - Input current while stopped (nA)
+     - 0.010
+     - 0.089
+     - 0.16 (0.68 at 0.30 V)
+     - at most 5 at fast, 0.35 V
+   * - Current from vstore at 1.45 V while stopped (nA)
+     - 0.02
+     - 0.23
+     - 5.3
+     - at most 2 at 70 C
+   * - Restart to the first full phase edge (us)
+     - 68.8 (23.4 at 0.35 V, not boosted)
+     - 2.6
+     - 0.67
+     - at most 130 at slow, 0.35 V
+
+At ss 0 C and 0.35 V, started from the preset cascade, vb stayed at vck (0.346 V) and the ring ran at
+8.2 kHz with overlapping phases, so every timing figure of that run is void. With the ring held, s1 is
+no longer pumped, vb sinks towards vck and the final pmos leak, which is most of the held-ring current
+at tt and ff.
 
 Limits and open items
 ~~~~~~~~~~~~~~~~~~~~~

@@ -273,3 +273,11 @@ because the W 400 headers and the W 100 final pmos carry the switches' transfer 
 gate drive, with the decoupling ahead of the stop header. The late, slow edges also push ph1's
 fully-high point past the start of k1. Wider headers cost stop-gate charge from vstore, and a wider
 final pmos leaks more while vb is not boosted (see above). Not fixed.
+
+Boost lost at ss 0 C and 0.35 V
+-------------------------------
+
+Started from the preset cascade (s1 at 0.56 V) at ss 0 C and 0.35 V, s1 was 0.21 V above vck, at the
+boost comparison's threshold there, and vb stayed at vck (0.346 V). With unboosted clocks the pump
+did not hold s1, and the ring ran at 8.2 kHz with overlapping phases. The comparison needs a lower
+threshold at ss, or vb a source that does not depend on s1. Not fixed.
