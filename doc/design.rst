@@ -153,12 +153,12 @@ another input. Shares are of the half period. No mismatch samples were run.
    * - Input current while stopped (nA)
      - 0.010
      - 0.089
-     - 0.16 (0.68 at 0.30 V)
+     - 0.16 (0.11 at 0.35 V)
      - at most 5 at fast, 0.35 V
    * - Current from vstore at 1.45 V while stopped (nA)
-     - 0.02
+     - 0.02 (0.26 at 70 C, 0.35 V)
      - 0.23
-     - 5.3
+     - 5.3 (4.58 at 0.35 V)
      - at most 2 at 70 C
    * - Restart to the first full phase edge (us)
      - 68.8 (23.4 at 0.35 V, not boosted)
