@@ -20,6 +20,7 @@ cstore vstore 0 20p
 
 .control
 set num_threads=1
+.include benches/xhigh.sp
 set wr_singlescale
 set wr_vecnames
 save v(vsrc) v(vin) v(vck) v(vstore) v(stop) v(ck) i(vmring) i(vmdrv) i(vmdet)

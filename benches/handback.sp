@@ -10,6 +10,7 @@ bboost vstore 0 i = (v(vstore) - 1.2)/100 * 0.5*(1 - tanh((time - {handback_s})/
 
 .control
 set num_threads=1
+.include benches/xhigh.sp
 set wr_singlescale
 set wr_vecnames
 save v(vstore) v(v_ok) v(pwr_off) v(xdut.xpump.s4)

@@ -13,6 +13,7 @@ rhold hold vstore 100
 
 .control
 set num_threads=1
+.include benches/xhigh.sp
 set wr_singlescale
 set wr_vecnames
 save v(vstore) v(v_ok) i(vmin)

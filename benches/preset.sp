@@ -1,5 +1,5 @@
 * proportional start: vstore at 1.15 V, stage k at 1.15 (k + 1)/5
-.ic v(vstore)=1.15 v(xdut.xpump.s1)=0.46 v(xdut.xpump.s2)=0.69 v(xdut.xpump.s3)=0.92 v(xdut.xpump.s4)=1.15
+.ic v(vstore)=1.15 v(xdut.s1)=0.46 v(xdut.s2)=0.69 v(xdut.xpump.s3)=0.92 v(xdut.xpump.s4)=1.15
 .ic v(xdut.xpump.top1a)={vdd} v(xdut.xpump.top1b)={vdd} v(xdut.xpump.top2a)=0.46 v(xdut.xpump.top2b)=0.46
 .ic v(xdut.xpump.top3a)=0.69 v(xdut.xpump.top3b)=0.69 v(xdut.xpump.top4a)=0.92 v(xdut.xpump.top4b)=0.92
 

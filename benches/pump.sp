@@ -32,7 +32,7 @@ rpoff poff_drv pwr_off 10k
 ibias vstore nbias 1n
 xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xdut vin 0 ph1 ph2 k1 k1b k2 k2b pwr_off stop nbias vstore s1 ccvd_pump
+xdut vin 0 ph1 ph2 k1 k1b k2 k2b pwr_off stop nbias vstore s1 s2 ccvd_pump
 
 * storage and load
 cstore vstore 0 20p

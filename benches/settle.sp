@@ -6,20 +6,21 @@
 
 .control
 set num_threads=1
+.include benches/xhigh.sp
 set wr_singlescale
 set wr_vecnames
-save v(vsrc) v(vstore) v(v_ok) v(xdut.stop) v(xdut.ck)
+save v(vsrc) v(vstore) v(v_ok) v(xdut.stop) v(xdut.ph1)
 
 * ring period, then the run
 let cycles = 60
 let least_s = 3m
-set ring_clock = xdut.ck
+set ring_clock = xdut.ph1
 .include benches/period.sp
 
 let vstore = v(vstore)
 let vok = v(v_ok)
 let stop = v(xdut.stop)
-let ck = v(xdut.ck)
+let ck = v(xdut.ph1)
 wrdata waves.txt vstore vok stop ck
 .endc
 .end

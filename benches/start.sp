@@ -5,6 +5,7 @@
 
 .control
 set num_threads=1
+.include benches/xhigh.sp
 set wr_singlescale
 set wr_vecnames
 save v(xdut.ph1) v(xdut.ph2) v(vin)

@@ -7,6 +7,7 @@
 
 .control
 set num_threads=1
+.include benches/xhigh.sp
 set filetype=ascii
 option interp
 save all

@@ -1,4 +1,4 @@
-.subckt ccvd_pump vin vss ph1 ph2 k1 k1b k2 k2b pwr_off stop nbias vstore s1
+.subckt ccvd_pump vin vss ph1 ph2 k1 k1b k2 k2b pwr_off stop nbias vstore s1 s2
 
 * Each stage k lifts s(k-1) by one phase swing onto s(k) through the flying
 * capacitors top<k>a (bottom plate on ph1) and top<k>b (on ph2). c0 of the mim

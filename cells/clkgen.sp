@@ -1,66 +1,100 @@
-.subckt clkgen vb vbd vck vss c2 b2 c3 b3 c5 b5 db dc ph1 ph2 k1 k1b k2 k2b
+.subckt clkgen vlog vb vck vss n1 n2 n5 n6 ph1 ph2 k1 k1b k2 k2b
 
-* phase windows: ph1 from c3 delayed by the dead time to the fall of c3, ph2 the mirror
-xp1 ph1_on b3 dc vb vss nor2
-xp2 ph2_on c3 db vb vss nor2
+* windows from the ring's taps, on vlog (vb in the top cell, apart for the power
+* bench). In units of one ring stage (a period is 14) ph1 is high over [1, 6) and
+* ph2 over [8, 13); k1 over [2, 5) and k2 over [9, 12), one stage inside their
+* phase at both ends.
+xw1 ph1_on n1 n6 vlog vss nor2
+xw2n ph2_n n1 n6 vlog vss nand2
+xw2 ph2_on ph2_n vlog vss inv_logic
+xw3n k1_n n2 n5 vlog vss nand2
+xw3 k1_on k1_n vlog vss inv_logic
+xw4 k2_on n2 n5 vlog vss nor2
+xl1 ph1_lb ph1_on vlog vss inv_sh
+xl2 ph2_lb ph2_on vlog vss inv_sh
+xl3 k1_lb k1_on vlog vss inv_sh
+xl4 k2_lb k2_on vlog vss inv_sh
 
-* boosted-clock windows, two ring taps inside each phase window
-xk1 k1_on b5 c2 vb vss nor2
-xk2 k2_on c5 b2 vb vss nor2
+* phase drivers: bottom plates swing 0 to vck, gates 0 to vb, so that the off pmos
+* sits a boost above its source and the on nmos sinks each transfer's charge
+* quickly. The nmos still wins by three to one while vb has not yet risen above
+* vck in a cold start at ff 70 C, where the off pmos leaks with its gate at its
+* source.
+xb1a ph1_lp ph1_lb vb vss inv_pre
+xb1b gate1 ph1_lp vb vss inv_drv
+xf1p ph1 gate1 vck vck sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xf1n ph1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xb2a ph2_lp ph2_lb vb vss inv_pre
+xb2b gate2 ph2_lp vb vss inv_drv
+xf2p ph2 gate2 vck vck sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xf2n ph2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
-* phase 1 driver
-* Gates swing 0 to vb: the off pmos sits 0.25 to 0.4 V above its source on vck, and
-* the nmos gets 0.55 to 0.76 V of drive.
-xg1p gate1 ph1_on vbd vbd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xg1n gate1 ph1_on vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf1p ph1 gate1 vck vck sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
-xf1n ph1 gate1 vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-
-* phase 2 driver
-xg2p gate2 ph2_on vbd vbd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xg2n gate2 ph2_on vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xf2p ph2 gate2 vck vck sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
-xf2n ph2 gate2 vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-
-* boosted clocks, k1b and k2b one inverter behind k1 and k2
-xk1a k1_off k1_on vbd vss inv_small
-xk1d k1 k1_off vbd vss inv_k
-xk1c k1_dup k1_off vbd vss inv_small
-xk1e k1b k1_dup vbd vss inv_kb
-xk2a k2_off k2_on vbd vss inv_small
-xk2d k2 k2_off vbd vss inv_k
-xk2c k2_dup k2_off vbd vss inv_small
-xk2e k2b k2_dup vbd vss inv_kb
+* boosted clocks; k1b and k2b one inverter behind k1 and k2
+xk1d k1 k1_lb vb vss inv_k
+xk1a k1_lp k1_lb vb vss inv_pre
+xk1e k1b k1_lp vb vss inv_kb
+xk2d k2 k2_lb vb vss inv_k
+xk2a k2_lp k2_lb vb vss inv_pre
+xk2e k2b k2_lp vb vss inv_kb
 
 * wiring, estimated
 cwg1 gate1 vss 10f
 cwg2 gate2 vss 10f
-cwph1 ph1_on vss 3f
-cwph2 ph2_on vss 3f
+cwp1 ph1_on vss 3f
+cwp2 ph2_on vss 3f
 cwk1 k1_on vss 3f
 cwk2 k2_on vss 3f
 .ends
 
+* logic on vb: pmos at L 1, whose off current at ff 70 C is a fiftieth of the
+* on current at ss 0 C with vb at twice vin
 .subckt nor2 out a b vdd vss
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb out b mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb out b mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xna out a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnb out b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-.subckt inv_small out in vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.subckt nand2 out a b vdd vss
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xna out a mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnb mid b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends
+
+.subckt inv_logic out in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* driver chain
+* In a cold start vb is only vck, where the nmos carries a tenth of the pmos's
+* current per um, so every stage is nmos-heavy and tapers by about four. The
+* pmos are at L 1 for their off current at ff 70 C on a boosted vb.
+.subckt inv_sh out in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+
+.subckt inv_pre out in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+.ends
+
+* drives the final drivers' gates, about 1.2 pF
+.subckt inv_drv out in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 .ends
 
 * 0.31 pF of bootstrap plates and wiring
 .subckt inv_k out in vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends
 
 * 0.53 pF of bootstrap plates and wiring
 .subckt inv_kb out in vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends

@@ -1,14 +1,13 @@
-* res_xhigh_po loses its temperature coefficient in ngspice (its body is a behavioural
-* resistor), and numparam has no temper. The limiter resistors therefore scale their
-* length by the kit's tc1 and tc2 at xhigh_temp, which every deck that includes this
-* cell sets to the simulation temperature with "alterparam xhigh_temp = $temp" and reset.
+* res_xhigh_po loses its temperature coefficient in ngspice, so the bias resistor
+* scales its length by the kit's tc1 and tc2 at xhigh_temp, which every deck that
+* includes this cell sets to the simulation temperature (benches/xhigh.sp).
 .param xhigh_temp=27
 .param xhigh_scale={1 + (-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(xhigh_temp - 25) + 2.7e-6*(xhigh_temp - 25)*(xhigh_temp - 25)}
 
-.subckt ring7 vin vss pwr_off stop vstore s1 vck vb vring c2 b2 c3 b3 c5 b5 db dc
+.subckt ring7 vin vss pwr_off stop vstore boost vck vb n1 n2 n5 n6 nbias
 
 * power-off header, 1.5 mV at 180 nA at ss 0 C
-xhoff vpo pwr_off vin vin sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 ad=116 as=116 pd=800.58 ps=800.58
+xhoff vck pwr_off vin vin sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 ad=116 as=116 pd=800.58 ps=800.58
 
 * pwr_off pull-down
 * An unpowered 1.2 V domain leaves pwr_off floating, so it is held low from vin.
@@ -19,12 +18,12 @@ xpd4 pd3 vin pd4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218
 xpd5 pd4 vin pd5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd6 pd5 vin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* decoupling ahead of the stop header, so that a restart finds it charged
-xdec vpo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=8 m=8
+* vck decoupling for the phase edges
+xdec vck vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=8 m=8
 
 * stop buffer on vstore
 * Long devices keep its loss from vstore small while stopped. stop_gate is held low
-* from vin while vstore is still discharged, so that the headers start on.
+* from vin while vstore is still discharged, so that the clock starts.
 xsb1p stop_n stop vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsb1n stop_n stop vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsb2p stop_gate stop_n vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -32,92 +31,141 @@ xsb2n stop_gate stop_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 
 xsk1 stop_gate vin sk1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsk2 sk1 vin sk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsk3 sk2 vin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holds stop_gate against the kick of vb's switch while vin steps up
+xsgc stop_gate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* stop header, 1.5 mV at 180 nA at ss 0 C
-xhstop vck stop_gate vpo vin sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 ad=116 as=116 pd=800.58 ps=800.58
+* boosted rail: vck while warm is low, the pump's first stage once it is high
+* boost reaches the rail only while pwr_off is low.
+xbtoff boostx pwr_off boost boost sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbtsel vbx cold boostx vbx sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfall vbx warm vck vbx sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* s1 header, cut by pwr_off and by stop
-xs1off s1x pwr_off s1 s1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xs1stop s1h stop_gate s1x s1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cold_n, on vstore, rises once vstore is a pmos threshold above the first stage. Its long pull-down keeps the crowbar from vstore small,
+* and the weak pull-up from warm_n gives it hysteresis.
+xcdp cold_n boostx vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdn1 cold_n vin cdn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdn2 cdn vin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdc cold_n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcdi warm_n cold_n vstore vss inv_hold
+xcdh cold_n warm_n vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcdo warm warm_n vstore vss inv_hold
 
-* boost detect: boost_gate rises once s1h is about 0.2 V above vck
-* A plain cross-coupled selector has no gate drive while s1h and vck are equal, as they
-* are in a cold start, so the vck side is switched by this comparison instead.
-xcmpp boost_gate vck s1h s1h sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmpn boost_gate vck vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reservoir for vb's load
+xbtc boost vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=6 m=6
 
-* boosted rail selector, n-wells on vb
-* The fallback comes from vpo, ahead of the stop header: in a cold start at ff 70 C the
-* final driver pmos leaks with its gate near its source, and the drop that this leak
-* makes across the stop header then reverse-biases it.
-xsels sels stop_gate vpo vin sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsela sels boost_gate sela vb sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xselb sela boost_gate vb vb sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xselc s1h vck vb vb sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* cold, high on vck while warm is low
+xcip cold warm vck vck sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcin cold warm vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* vck decoupling, a quarter of vpo's, for the phase edges
-xdeck vck vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=2 m=2
-
-* vb decoupling, small so that a restart charges it quickly
+* stop cuts vb: both rings, the logic, the pre-drivers and the boosted clocks lose
+* their supply, the final drivers' gates fall and both phases rest at vck with no
+* path to vss
+xvbstop vb stop_gate vbx vbx sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdecb vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=2 m=2
 
-* limiter bias
-* The nmos limiters have their gates on vck and share one degeneration resistor, so
-* that their current spreads far less than the transistors and does not follow vb.
-* A replica at a quarter of the current sets the pmos limiters through bias_p.
-xbp bias_p bias_p vring vring sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xbn bias_p vck bias_s vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrb bias_s vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={5600*xhigh_scale}
-xrn ring_s vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={1400*xhigh_scale}
+* cold ring
+* Seven plain inverters on vck run the clock until the store is well above the first stage. Their
+* rail is cut once warm is high. At 0.3 V the nmos is the weak
+* device, in the ring as in the drivers, so the ring's half period follows the
+* driver chain's delay over the corners.
+xcr vcr warm vck vck sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ring: seven starved inverters, each followed by two plain inverters so that every
-* stage drives the next with a sharp edge (a slow-edged starved ring falls into its
-* third harmonic at ff 70 C)
-xs1 c7 a1 b1 c1 vring vss vck bias_p ring_s ring_stage
-xs2 c1 a2 b2 c2 vring vss vck bias_p ring_s ring_stage
-xs3 c2 a3 b3 c3 vring vss vck bias_p ring_s ring_stage
-xs4 c3 a4 b4 c4 vring vss vck bias_p ring_s ring_stage
-xs5 c4 a5 b5 c5 vring vss vck bias_p ring_s ring_stage
-xs6 c5 a6 b6 c6 vring vss vck bias_p ring_s ring_stage
-xs7 c6 a7 b7 c7 vring vss vck bias_p ring_s ring_stage
+xc0n c0 c6 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc0p c0 c6 vcr vcr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1n c1 c0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1p c1 c0 vcr vcr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2n c2 c1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2p c2 c1 vcr vcr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3n c3 c2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3p c3 c2 vcr vcr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4n c4 c3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc4p c4 c3 vcr vcr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc5n c5 c4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc5p c5 c4 vcr vcr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc6n c6 c5 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc6p c6 c5 vcr vcr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slows the cold ring to a third of the driver chain's speed
+xcc0 c0 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcc1 c1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcc2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcc3 c3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcc4 c4 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcc5 c5 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcc6 c6 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* dead-time delay: two starved stages at four times the ring's current and no added load, so that each edge of
-* the delayed tap passes one pmos-limited and one nmos-limited transition and both dead
-* times stay the same share of the half period
-xdl1 c3 da1 dm1 dq1 vring vss vck bias_p delay_s1 delay_stage
-xdl2 dq1 da2 dc db vring vss vck bias_p delay_s2 delay_stage
-xrd1 delay_s1 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={350*xhigh_scale}
-xrd2 delay_s2 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={350*xhigh_scale}
+* bias of the warm ring, also the pump's catch-up comparator
+* The reference current is vb less one gate voltage across the poly resistor, and
+* its spread over the corners is what sets the warm ring's.
+xrb vb nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l={6000*xhigh_scale}
+xbd nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbm pb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp pb pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* warm ring: seven current-starved inverters on vb
+* The starving devices carry a quarter of the reference. The pmos are long, so that
+* their off current at ff 70 C stays well under the starved current.
+xw0a wa0 pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw0p w0 w6 wa0 vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw0n w0 w6 wb0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw0b wb0 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw1a wa1 pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw1p w1 w0 wa1 vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw1n w1 w0 wb1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw1b wb1 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw2a wa2 pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw2p w2 w1 wa2 vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw2n w2 w1 wb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw2b wb2 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw3a wa3 pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw3p w3 w2 wa3 vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw3n w3 w2 wb3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw3b wb3 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw4a wa4 pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw4p w4 w3 wa4 vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw4n w4 w3 wb4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw4b wb4 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw5a wa5 pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw5p w5 w4 wa5 vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw5n w5 w4 wb5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw5b wb5 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw6a wa6 pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw6p w6 w5 wa6 vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw6n w6 w5 wb6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw6b wb6 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tap select: the cold ring while cold is high, the warm ring while warm is high
+xmc1 mc1 c1 cold vb vss nand_tap
+xmw1 mw1 w1 warm vb vss nand_tap
+xmo1 n1 mc1 mw1 vb vss nand_tap
+xmc2 mc2 c2 cold vb vss nand_tap
+xmw2 mw2 w2 warm vb vss nand_tap
+xmo2 n2 mc2 mw2 vb vss nand_tap
+xmc5 mc5 c5 cold vb vss nand_tap
+xmw5 mw5 w5 warm vb vss nand_tap
+xmo5 n5 mc5 mw5 vb vss nand_tap
+xmc6 mc6 c6 cold vb vss nand_tap
+xmw6 mw6 w6 warm vb vss nand_tap
+xmo6 n6 mc6 mw6 vb vss nand_tap
 
 * wiring, estimated
+* a heavier first node breaks each ring's symmetry, so that it leaves its
+* mid-rail state as soon as its rail rises
+cwc0 c0 vss 8f
+cww0 w0 vss 8f
 cwvb vb vss 20f
-cwvck vck vss 30f
+cwvbx vbx vss 20f
 cwsg stop_gate vss 10f
-cws1h s1h vss 10f
-cwrs ring_s vss 10f
 .ends
 
-.subckt ring_stage in starved mid out vring vss vck bias_p ring_s
-xlp px bias_p vring vring sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsp starved in px vring sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn starved in nx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln nx vck ring_s vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xcl starved vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xmp mid starved vring vring sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn mid starved vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xop out mid vring vring sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xon out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw starved vss 2f
+* tap select gate; its pmos at L 0.5 keeps up with the cold ring at 0.3 V
+.subckt nand_tap out a b vdd vss
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xna out a mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb mid b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-.subckt delay_stage in starved mid out vring vss vck bias_p delay_s
-xlp px bias_p vring vring sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsp starved in px vring sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn starved in nx vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln nx vck delay_s vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmp mid starved vring vring sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn mid starved vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xop out mid vring vring sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xon out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw starved vss 2f
+.subckt inv_hold out in vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

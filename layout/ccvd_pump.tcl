@@ -405,6 +405,7 @@ pin k2b metal2 0.2 $S(k2b)
 pin ph1 metal4 0.2 $S(ph1)
 pin ph2 metal3 0.2 $S(ph2)
 pin s1 metal2 [expr {$S(width) + 0.3}] $S(lh)
+pin s2 metal2 [expr {2 * $S(width) + 0.3}] $S(lh)
 foreach n {vstore pwr_off stop nbias} {
     pin $n metal2 [expr {$xc + $C(width) - 1.0}] $C($n)
 }
