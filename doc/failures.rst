@@ -230,8 +230,10 @@ because BSIM4's id probe in ngspice is the magnitude of the channel current in t
 orientation, positive whichever terminal is higher. The direction is now taken from the vds probe,
 which ngspice signs by device type.
 Clock path, second cut
+----------------------
 
-The entries below were met while the clock path was rebuilt on the boosted rail vb.
+The entries below were met while the clock path was rebuilt on the boosted rail vb, with stop
+headers and resistor-starved stages. That version was replaced by the one in the next section.
 
 Resistor-starved inverters fell into the third harmonic
 -------------------------------------------------------
@@ -337,3 +339,89 @@ Started from the preset cascade (s1 at 0.56 V) at ss 0 C and 0.35 V, s1 was 0.21
 boost comparison's threshold there, and vb stayed at vck (0.346 V). With unboosted clocks the pump
 did not hold s1, and the ring ran at 8.2 kHz with overlapping phases. The comparison needs a lower
 threshold at ss, or vb a source that does not depend on s1. Not fixed.
+
+Clock path, cold and warm rings
+-------------------------------
+
+The entries below were met while the clock path was rebuilt a second time: a cold ring on vck for a
+start from a discharged store, a current-starved warm ring on vb, and the window logic, pre-drivers
+and boosted clocks on vb. The figures come from scratch copies of the settle deck (benches/harness.sp
+and benches/preset.sp, 2 ms, plain ngspice at the named corner and 0.30 V), which are not kept.
+
+Capacitive level shifter undone by its restore device
+-----------------------------------------------------
+
+With the ring and the window logic on vck and a capacitive level shifter into vb, the shifter's pmos
+gate was kicked through 32 fF while a W 0.42, L 0.5 restore pmos held it at vb. The window gates'
+edges took about 40 us at tt, the restore undid the kick as it came, and the phases never followed
+the ring. A restore at L 4 worked while vb equalled the ring's rail, but with the ring on a limited
+rail 0.3 V under vb the restore (then at 0.65 V of gate drive) won again. The ring and the logic now
+share vb, and no level shifter is left.
+
+Resistor-limited ring rail collapsed at ff 70 C
+-----------------------------------------------
+
+A ring supplied from vb through a res_xhigh_po limiter gave 24 kHz at ss 0 C and 207 kHz at ff 70 C
+(0.38 V), a spread of 8.7 against 65 for a plain ring on vck. At ff 70 C its rail fell to 0.17 V,
+where the off current of its pmos exceeded the nmos's on current and the ring stopped. The warm ring
+is current-starved instead: every stage keeps the full rail and its pmos are long.
+
+Plain ring too fast for the driver chain at 0.3 V
+-------------------------------------------------
+
+In a cold start vb is vck, where an nmos at L 0.5 carries 0.30 nA per um at ss 0 C and a pmos at
+L 0.35 carries 15 nA, so the chain's falling edges set its delay (about 40 us at ss 0 C). A plain
+ring at 145 kHz at tt gave windows shorter than the chain, and the phases stayed at one level. The
+cold ring's stages are now nmos-limited too (W 0.42, L 1, with 18 fF on every node), so that its half
+period follows the chain over the corners (30 kHz at tt, 2.5 kHz at ss 0 C), and the chain is
+nmos-heavy and tapers by about four.
+
+The cold-start fallback shorted s1 to vck
+-----------------------------------------
+
+With vb's fallback switch from vck and its switch from s1 both on in a cold start, s1 was held at vck
+and the first stage could not double. The s1 switch is now gated by cold, the fallback by warm. A
+cross-coupled maximum selector in its place left vb at 0.03 V at ss 0 C, because neither device has
+gate drive while s1 is near vck.
+
+A plain doubler for vb was too weak at 0.3 V
+--------------------------------------------
+
+A separate cross-coupled doubler on the phases (two 10.8 pF flying capacitors, W 4 switches) was to
+give vb its own supply. With 0.3 V of gate drive its nmos carried a few nA, and its output rose only
+to 0.37 V at tt in 5 ms. At ss 0 C it would need W 600 switches, whose pmos leak back at ff 70 C. It
+was removed.
+
+Warm ring biased from the detector
+----------------------------------
+
+The warm ring's starving devices mirrored the detector's bias line. At tt the store settled at 1.30
+to 1.33 V, but at ss 0 C the line sat at 0.19 V (picoamperes) and the ring stopped, and at ff 70 C the
+stage pmos leaked as much as the starved current and the ring stopped with vb falling. The reference
+is now vb less one gate voltage across a 37 MΩ res_xhigh_po, a quarter of it in every stage.
+
+vb from the second stage
+------------------------
+
+vb taken from s2 gave boosted clocks of 0.53 to 0.74 V at ss 0 C, but loaded s2, left s1 without a
+reservoir (s1 then swung from 0.04 to 0.77 V at tt), and lowered the store to 1.12 V at tt and 1.11 V
+at ff 70 C. vb comes from s1 again, with a 10.8 pF reservoir on s1.
+
+Final nmos gates on vck
+-----------------------
+
+The final nmos gates carry 2.2 pF at W 240, the largest load on vb. Driven on vck instead, the nmos
+could not sink the transfer charge at 0.3 V of gate drive and the store fell from 1.27 to 1.15 V at
+tt. They stay on vb.
+
+Boosted clocks too low at ss 0 C
+--------------------------------
+
+At ss 0 C and 0.30 V, s1 (and so vb) settles at 0.40 to 0.45 V. The boosted clocks then lift the nmos
+switches' gates by about 0.38 V, where an nmos at L 0.5 carries about 5 nA per um, and the W 2
+switches move a small share of the charge that the load needs. The warm ring slows to 8 to 14 kHz on
+the low vb, the store falls from 1.15 V to about 0.7 V in 2 ms, and v_ok (still enabled by the first
+cut's detector) keeps the 25 nA load on. Three attempts are recorded above (vb from s1 with W 170 and
+W 20 drivers, vb from s2, vb from s1 with a reservoir and W 240 and W 40 drivers). Not fixed: the
+pump's switches need a boosted clock near 0.6 V at ss 0 C, which no node of this cascade gives under
+the clock path's own load.
