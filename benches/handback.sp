@@ -13,12 +13,12 @@ set num_threads=1
 .include benches/xhigh.sp
 set wr_singlescale
 set wr_vecnames
-save v(vstore) v(v_ok) v(pwr_off) v(xdut.xpump.s4)
+save v(vstore) v(v_ok) v(pwr_off) v(xdut.s2)
 tran 0.1u 3m
 let vstore = v(vstore)
 let vok = v(v_ok)
 let pwroff = v(pwr_off)
-let s4 = v(xdut.xpump.s4)
-wrdata waves.txt vstore vok pwroff s4
+let s2 = v(xdut.s2)
+wrdata waves.txt vstore vok pwroff s2
 .endc
 .end

@@ -188,7 +188,7 @@ def handback(w):
     vok_falls = waves.crossings(t[after], logic(w, "vok")[after], 0.0, rising=False)
     figures = {
         "vstore_handback_v": before,
-        "s4_handback_v": float(np.interp(when, t, w["s4"])),
+        "s2_handback_v": float(np.interp(when, t, w["s2"])),
         "drop_mv": 1e3 * (before - low),
         "vok_falls": len(vok_falls),
     }

@@ -103,12 +103,12 @@ def test_handback_known_drop_recovery_and_vok(tmp_path):
     dip = 0.04 * np.clip(1 - np.abs(t - 2.05e-3) / 50e-6, 0, None)
     vstore = 1.2 - dip
     vok = np.where((t > 2.04e-3) & (t < 2.06e-3), 0.0, vstore)
-    s4 = np.where(t < 2.01e-3, 0.4, 1.25)
+    s2 = np.where(t < 2.01e-3, 0.4, 1.25)
     code, figures = run(write(tmp_path / "w.txt", {"time": t, "vstore": vstore, "vok": vok,
-                                                  "pwroff": pwroff, "s4": s4}), "handback")
+                                                  "pwroff": pwroff, "s2": s2}), "handback")
     assert code == 0
     assert figures["drop_mv"] == pytest.approx(40, abs=0.1)
-    assert figures["s4_handback_v"] == pytest.approx(0.4)
+    assert figures["s2_handback_v"] == pytest.approx(0.4)
     assert figures["vok_falls"] == 1
     assert figures["recover_us"] == pytest.approx(100, abs=1)
 
@@ -117,5 +117,5 @@ def test_handback_without_a_fall_fails(tmp_path):
     t = np.linspace(0, 1e-3, 101)
     code, _ = run(write(tmp_path / "w.txt", {"time": t, "vstore": np.full_like(t, 1.2),
                                             "vok": np.full_like(t, 1.2), "pwroff": np.full_like(t, 1.32),
-                                            "s4": np.zeros_like(t)}), "handback")
+                                            "s2": np.zeros_like(t)}), "handback")
     assert code != 0
