@@ -7,10 +7,13 @@ AT_settle := vdd=0.30
 AT_wakeup := vdd=0.30
 AT_start := vdd=0.30
 AT_effic := vdd=0.35
+AT_effload := vdd=0.35 --at load=50e-9,80e-9
 AT_offleak := vdd=0.35
 AT_ctrlpow := vdd=0.35
+AT_handback := vdd=0.30
+AT_stress := vdd=0.38
 
-BENCHES := settle effic start offleak ctrlpow wakeup detector ramp rampslow detstep ring pump devices
+BENCHES := settle effic effload start offleak ctrlpow handback stress wakeup detector ramp rampslow detstep ring pump devices
 
 .PHONY: sim test pytest signoff devices-table loss $(BENCHES)
 
@@ -26,8 +29,12 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations run, and either one's failure fails the target
+signoff: layout
+	status=0; \
+	signoff run signoff/ccvd_pump.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 devices-table:
 	$(PYTHON) scripts/device_table.py

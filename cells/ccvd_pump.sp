@@ -80,7 +80,7 @@ xd2 vin vin s2 vss sky130_fd_pr__nfet_01v8_lvt l=2 w=0.42 ad=0.122 as=0.122 pd=1
 xd3 vin vin s3 vss sky130_fd_pr__nfet_01v8_lvt l=2 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xd4 vin vin s4 vss sky130_fd_pr__nfet_01v8_lvt l=2 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* output blocker, 0.1 nA off at ff 70 C with 0.85 V across, over 1 uA on at ss 0 C
+* output blocker, long and narrow for its off current at ff 70 c
 xblock vstore block_gate s4 vstore sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * blocker control, supplied from vstore

@@ -6,7 +6,7 @@
 
 .subckt ring7 vin vss pwr_off stop vstore boost vck vb n0 n1 n2 n6 nbias
 
-* power-off header, 1.5 mV at 180 nA at ss 0 C
+* power-off header, sized for its drop at the slow corner
 xhoff vck pwr_off vin vin sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 ad=116 as=116 pd=800.58 ps=800.58
 
 * pwr_off pull-down

@@ -90,3 +90,119 @@ in the last column come from the runs listed in the README's results table.
      - The blocker gate follows vstore, not pwr_off. The offleak bench runs with pwr_off at 1.08 and
        1.32 V and trim code 7, whose falling trip lies above 1.2 V.
      - offleak (rows vok_offleak and iin_off_low_hi)
+
+First cut
+---------
+
+The first cut was reviewed from its netlists, benches and scripts and from diagnostic decks that held
+vstore with a source and put an ammeter on each block (FR1 to FR8). The plan's rules for closing the
+corners were then reviewed by working cases by hand from the device table and the kit's model cards
+(CR1 to CR6). Figures of the second cut are in the README's results table and in doc/design.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR1
+     - ff 70 C, 0.35 V, vstore held at 1.25 V. The clock path drew 2.40 uA with the ring stopped, most
+       of it the off current of the W 60 final PMOS, and 5.5 uA running, so vin sagged 58 mV behind
+       10 kΩ and the pump's net output was negative.
+     - critical
+     - stop cuts the boosted rail vb, so the rings, the window logic and the pre-drivers are unpowered
+       while stopped. The final PMOS is W 20 with its gate boosted above its source, and the warm ring
+       is current-starved from a poly resistor.
+     - ring (rows iin_stopped, iin_leak, p_ring_logic, header_drop), settle (row iin_burst), loss
+       budget in doc/design.rst
+   * - FR2
+     - ss 0 C, 0.30 V, vstore held at 1.27 V. Each doubler conducted backwards for about 14 us of every
+       32.6 us half period through slow edges and a 30% dead time, so the net output was 1 to 2 nA.
+     - critical
+     - The dead time is one ring stage, taken by matched NOR windows from the same ring, so it is 1/7
+       of the half period at every corner. The switches' gates swing on the boosted rail.
+     - ring (rows dead_time, dead_time_max and their mismatch rows, phase_edge, chain_delay), settle
+       at slow (row vout_settled, pending)
+   * - FR3
+     - ss 70 C, 0.35 V. The forward-biased bodies of the dynamic-threshold drivers and switches drew
+       300 nA idle and 1.87 uA running against 88 nA delivered.
+     - major
+     - The clock path has no dynamic-threshold device and no forward-biased body. The pump's junctions
+       are bounded by a forward-bias row and counted in the loss budget.
+     - stress (row junction_forward), loss budget
+   * - FR4
+     - Every dynamic-threshold device was a parasitic bipolar that the netlists left out, and the deep
+       n-well nets of the clock path had no names.
+     - major
+     - The clock path's bodies sit on their rails. The pump's parasitic bipolars are bounded by a stated
+       figure from the loss budget, and each stage's NMOS pair sits in its own deep n-well in the layout.
+     - loss budget (bipolar bound), ccvd_pump LVS
+   * - FR5
+     - ff, 0.30 V. The first-edge figure came from a phase that powered up high with vck inside the
+       input ramp, so the row could not fail there.
+     - major
+     - A first edge is a phase swinging from below 10% to above 90% of the settled vin. Test cases cover
+       a phase that powers up high and a swapped edge.
+     - start (row first_edge), tests/test_whole_rules.py
+   * - FR6
+     - settle and effic gave figures without checking that v_ok, and so the 24 nA load, was on, and the
+       settling windows of ten clock cycles were 20 us at fast.
+     - major
+     - No figure unless v_ok is high over both windows that the figure uses, and windows of at least
+       200 us of whole clock or regulation cycles.
+     - settle, effic (rows settle_settled, effic_settled), tests/test_whole_rules.py
+   * - FR7
+     - ctrlpow strapped trim code 0, make dropped each goal's input, the README's figures came from an
+       older commit, and vdet's comparator nodes had no wire loads.
+     - minor
+     - Every bench takes the trim code from benches/trim.sp, each make goal has its own input, the
+       results table names the commit of its run, and vdet carries wire loads on its comparator nodes
+       and on the stop route.
+     - ctrlpow (row p_control), README results table
+   * - FR8
+     - ss 0 C, 0.30 V: v_ok stayed high while vstore collapsed from 1.17 to 0.25 V under the load it had
+       enabled. tt with 50 or 80 nA: stop stayed high while the store emptied.
+     - critical
+     - The detector's outputs fall within a bounded delay of their falling trips and are held low while
+       vstore is below about 1.0 V or the reference and bias have not started.
+     - fall bench rows, effic at 50 and 80 nA (rows effic_load_vok, effic_load_settled)
+   * - CR1
+     - No final driver met the edge, leakage and body budgets together at both corners.
+     - critical
+     - The final drivers' gates swing from the boosted rail, the rail is cut while stopped, and the
+       burst budget counts leakage apart.
+     - settle (row iin_burst), ring (rows iin_leak, iin_stopped)
+   * - CR2
+     - The ring could not spread less than 20 to 141 times from ss 0 C to ff 70 C.
+     - major
+     - The burst input current is bounded instead of the spread. The warm ring's current is set by a poly
+       resistor, which spreads less than the transistors.
+     - ring (rows ring_f_slow, ring_f_fast), settle (row iin_burst)
+   * - CR3
+     - ff 70 C. After a long hand-over stage 4 relaxes towards vin, and a blocker that closes at once
+       dumps vstore into the cascade.
+     - major
+     - The hand-back bench holds pwr_off high until the cascade has relaxed, then drops it, and the
+       vstore drop has a row.
+     - handback (rows handback_drop, handback_vok)
+   * - CR4
+     - ss 0 C, 0.35 V, 20 pF, 28 nA. vstore falls 1.4 mV/us, so the stop path and the restart have
+       about 130 us, where the first cut's stop path took nearly 1 ms.
+     - major
+     - A fast falling path in the detector and a restart from unpowered rails within the budget.
+     - effic at slow (row restart), fall bench (stop delay rows)
+   * - CR5
+     - Boosting the bottom plates would lift the open-circuit output to 3.04 V at 0.38 V.
+     - major
+     - The boost drives gates only, and every device's largest terminal voltage has a row.
+     - stress (row device_stress), effic at fast (row vstore_peak)
+   * - CR6
+     - The 2 nA vstore budget could not include the 3 nA detector, and the first-edge budget's driver
+       taper contradicted the 1 us chain.
+     - minor
+     - The stopped vstore loss is measured without the detector, and the first-edge budget counts the
+       chain as measured.
+     - ring (row vstore_loss_stopped), start (row first_edge)

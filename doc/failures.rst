@@ -207,6 +207,16 @@ The ctrlpow bench tied its trim pins to vss (code 0) while its parameter said 4.
 and benches/ctrlpow.sp now include benches/trim.sp, which holds the code and the straps. At code 4 the
 typical figure is 7.11 nW, against 6.55 nW at code 0.
 
+Trim straps lost their brackets
+-------------------------------
+
+benches/trim.sp strapped each trim pin through a behavioural source of the form
+``v = {bit} * v(vstore)``. ngspice substitutes the braced expression as text into the source's
+expression, without brackets, so code 4 put -0.3 V on trim1 and -0.6 V on trim0, and code 7, the
+offleak bench's, gave 1.2, 0.6 and -0.2 V in place of 1.2 V on every pin. Every whole-circuit figure
+before the fix was taken at an ill-defined trim code. Each bit is now bracketed before it is
+multiplied.
+
 Two make goals lost their input voltage
 ---------------------------------------
 

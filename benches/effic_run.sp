@@ -1,0 +1,22 @@
+.control
+set num_threads=1
+.include benches/xhigh.sp
+set wr_singlescale
+set wr_vecnames
+save v(vsrc) v(vstore) v(v_ok) v(xdut.stop) v(xdut.ph1) v(vin) i(vmin) i(vmload)
+
+* ring period, then the run
+let cycles = 200
+let least_s = 4m
+set ring_clock = xdut.ph1
+.include benches/period.sp
+
+let vstore = v(vstore)
+let vok = v(v_ok)
+let stop = v(xdut.stop)
+let ck = v(xdut.ph1)
+let vin = v(vin)
+let iin = i(vmin)
+let iload = i(vmload)
+wrdata waves.txt vstore vok stop ck vin iin iload
+.endc
