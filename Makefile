@@ -15,7 +15,7 @@ AT_stress := vdd=0.38
 
 BENCHES := settle effic effload start offleak ctrlpow handback stress wakeup detector ramp rampslow detstep ring pump devices
 
-.PHONY: sim test pytest signoff devices-table loss $(BENCHES)
+.PHONY: sim test pytest signoff devices-table loss crossings $(BENCHES)
 
 sim:
 	signoff sim $(CONFIG) wakeup --corner tt --at vdd=0.30
@@ -50,6 +50,13 @@ loss:
 	$(LOSS_SIM) --corner slow --at temp=70 --at vdd=0.35 --out $(LOSS)/ss70
 	$(LOSS_SIM) --corner fast --at vdd=0.30,0.35 --out $(LOSS)/ff70
 	$(PYTHON) scripts/loss.py table $(LOSS)
+
+# each block's shortest bench at the crossed corners of signoff/crossings.toml; not part of sign-off
+CROSSINGS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
+
+crossings: layout
+	signoff sim signoff/crossings.toml ring pump detstep --corner $(CROSSINGS) -j 4 --out build/crossings > build/crossings.log 2>&1; \
+	status=$$?; cat build/crossings.log; exit $$status
 
 # pump core layout, drawn by its Magic script into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,17 +1,10 @@
-* stress: regulated run from the proportional start; every node saved over the
-* second half, for the largest voltage across any device and junction bias
+* stress: regulated run from the proportional start, for scripts/stress.py run, which
+* adds the corner, the saves of every device node and junction, and the analysis
 
 .param pwroff_level=0 vin_start=0
 .include benches/harness.sp
 .include benches/preset.sp
 
-.control
-set num_threads=1
-.include benches/xhigh.sp
-set filetype=ascii
-option interp
-save all
-tran 0.2u 2m 1m
-write waves.raw
-.endc
+* transient to stress_stop, saved from stress_start
+.param stress_start=1e-3 stress_stop=2e-3 stress_step=0.2e-6
 .end

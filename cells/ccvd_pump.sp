@@ -113,7 +113,7 @@ xcln2 closed behind vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0
 xbgp block_gate closed vstore vstore sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbgn block_gate closed vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* catch-up comparator, biased from the detector's sink line while run is high.
+* catch-up comparator, biased from the warm ring's bias line while run is high.
 * Unbiased at a low store, ahead floats up to s4, which closes the blocker for a
 * cold start.
 * common-gate pair: ahead rises once s4 is n ut ln 2 above vstore, so that a

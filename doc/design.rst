@@ -13,26 +13,29 @@ Normal operation
 ----------------
 
 **Start.** When vin appears with pwr_off low, the precharge diodes lift every stage output to about
-vin, the header connects vin to vck, and the ring starts on its own supply. The first phase edge comes
-within tens of microseconds, and the doublers then lift vstore towards five times vin through the output
-blocker, which is on while pwr_off is low. v_ok and stop stay low while vstore is low, so a discharged
-store never holds the clock.
+vin, the header connects vin to vck, and the cold ring starts on vck. Its first phase edge comes within
+tens of microseconds. The doublers lift vstore through the output blocker, which closes once the
+catch-up comparator sees the fourth stage above vstore (unbiased at a low store, it closes at once).
+Once vstore is a PMOS threshold above the first stage, the clock path changes to the warm ring on the
+boosted rail vb, taken from the first stage. v_ok and stop stay low while vstore is low, so a
+discharged store never holds the clock.
 
 **Bursts and skipping.** v_ok rises at the rising trip near 1.20 V and enables the boost converter,
-whose load the benches model as 24 nA more. Near 1.45 V the stop comparator holds the ring through a
-synchroniser that lets it stop only between pulses. The pump then skips until vstore falls below the
-stop trip's falling threshold, so it runs in bursts whose rate follows the load. The stop comparator of
-the first cut is slow (about 120 us at tt), and with 20 pF of storage vstore is a sawtooth whose peak
-lies well above the trip.
+whose load the benches model as 24 nA more. Near 1.45 V the stop comparator cuts vb, which stops the
+rings, the logic and the drivers and leaves both phases at vck. The blocker opens while stopped, so the
+store does not leak back into the cascade. When vstore falls below the stop trip's falling threshold,
+vb returns, the warm ring restarts from an unpowered rail, and the blocker closes again once the fourth
+stage has caught up with vstore. The pump therefore runs in bursts whose rate follows the load.
 
 **Hand-over.** Once the boost converter runs, it raises pwr_off from its 1.2 V domain. pwr_off turns
-the header off, which leaves the ring, clkgen and the drivers unpowered, and a buffer supplied from
-vstore opens the output blocker. The detector holds v_ok high while pwr_off is high, because the boost
+the header off and cuts the first stage from vb, which leaves the rings, clkgen and the drivers
+unpowered, and the blocker opens. The detector holds v_ok high while pwr_off is high, because the boost
 converter may hold vstore at 1.2 V, below the falling trip of a legal die.
 
-**Hand-back.** When pwr_off falls, the header reconnects vck, the ring restarts from an unpowered
-rail, and the blocker closes. A weak pull-down inside ring7 holds pwr_off low while the 1.2 V domain is
-off. In the first cut the blocker closes at once, whatever stage 4 holds.
+**Hand-back.** When pwr_off falls, the header reconnects vck and the clock restarts. The blocker
+stays open until the catch-up comparator sees the fourth stage at vstore again, so the store is not
+dumped into a cascade that relaxed during a long hand-over. A weak pull-down inside ring7 holds pwr_off
+low while the 1.2 V domain is off.
 
 **Trim.** trim2 to trim0 are strapped per die to vstore or vss. Code 4 is the untrimmed centre, and
 both trips rise with the code, about 24 mV a step. The whole-circuit benches strap code 4 through

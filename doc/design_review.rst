@@ -168,7 +168,8 @@ corners were then reviewed by working cases by hand from the device table and th
      - critical
      - The detector's outputs fall within a bounded delay of their falling trips and are held low while
        vstore is below about 1.0 V or the reference and bias have not started.
-     - fall bench rows, effic at 50 and 80 nA (rows effic_load_vok, effic_load_settled)
+     - fall bench rows, effload at 50 and 80 nA (rows load_vok_held, load_settled), effic (rows
+       vok_held_regulation, vok_held_regulation_slow)
    * - CR1
      - No final driver met the edge, leakage and body budgets together at both corners.
      - critical

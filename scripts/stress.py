@@ -1,16 +1,19 @@
-"""Device stress and junction forward bias over a transient.
+"""Device stress and junctions over a regulated transient.
 
-usage: stress.py [RUN_DIR]   (RUN_DIR defaults to $SIGNOFF_DIR)
+usage: stress.py run   (a signoff command bench: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
 
-Reads the deck RUN_DIR/run.sp with the files it includes, flattens every kit
-device of the circuit, and reads the node voltages of RUN_DIR/waves.raw (an
-ngspice ASCII rawfile of `save all`). Prints the largest voltage across any two
-terminals of any device, and the largest forward bias of any MOS source or
-drain junction to its body.
+The run composes benches/stress.sp with the corner's header and netlist,
+flattens every kit device, saves every device terminal's node and the source
+and drain junction currents of every MOS (BSIM4's ibs and ibd, positive when
+forward biased), and runs ngspice in $SIGNOFF_DIR. It prints the largest
+voltage across any two terminals of any device, the largest forward bias of
+any MOS junction to its body, and the forward junction current of the whole
+circuit, averaged while the clock runs (stop low).
 """
 
 import os
 import re
+import subprocess
 import sys
 from itertools import combinations
 
@@ -41,8 +44,9 @@ def logical_lines(text):
     return lines
 
 
-def read_deck(path, seen=None):
-    """Logical lines of a deck with its .include files spliced in (no .control)."""
+def read_deck(path, seen=None, root=None):
+    """Logical lines of a deck with its .include files spliced in (no .control). An
+    include is looked up beside the including file, then under root."""
     seen = seen if seen is not None else set()
     path = os.path.abspath(path)
     if path in seen:
@@ -64,7 +68,10 @@ def read_deck(path, seen=None):
             continue
         elif word in (".include", ".inc"):
             name = line.split(None, 1)[1].strip().strip('"').strip("'")
-            out += read_deck(os.path.join(os.path.dirname(path), name), seen)
+            found = os.path.join(os.path.dirname(path), name)
+            if root is not None and not os.path.exists(found):
+                found = os.path.join(root, name)
+            out += read_deck(found, seen, root)
         else:
             out.append(line)
     return out
@@ -193,19 +200,110 @@ def worst_forward_bias(devices, nodes):
     return worst
 
 
-def main(argv):
-    if len(argv) > 2:
-        sys.exit(__doc__.strip())
-    run = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "")
+STOP_NODE = "xdut.stop"
+STORE_NODE = "vstore"
+
+
+def probes(devices):
+    """ngspice vectors of every MOS junction current, as (device, vector)."""
+    found = []
+    for path, model, _ in devices:
+        if "fet" in model:
+            for side in ("ibs", "ibd"):
+                found.append((path, f"@m.{path}.m{model}[{side}]"))
+    if not found:
+        raise StressError("no MOS devices")
+    return found
+
+
+def deck_text(header, netlist, xhigh, circuit, devices, window):
+    nodes = sorted({node for _, _, terms in devices for node in terms if node not in GROUND})
+    currents = [vector for _, vector in probes(devices)]
+    start, stop, step = window
+    lines = ["* stress: regulated run with every device node and junction saved",
+             f".include {header}", f".include {netlist}", *circuit,
+             ".control", "set num_threads=1", f".include {xhigh}",
+             "set filetype=ascii", "option interp"]
+    lines += [f"save v({node})" for node in nodes]
+    lines += [f"save {vector}" for vector in currents]
+    lines += [f"save v({node})" for node in (STOP_NODE, STORE_NODE) if node not in nodes]
+    lines += [f"tran {step:g} {stop:g} {start:g}", "let junction = 0 * time"]
+    lines += [f"let junction = junction + ({vector} gt 0) * {vector}" for vector in currents]
+    lines += [f"wrdata junction.txt junction v({STOP_NODE}) v({STORE_NODE})"]
+    lines += ["write waves.raw " + " ".join(f"v({node})" for node in nodes), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def running_mean(times, current, stop, vstore):
+    """Mean of current over the samples where stop is below half of vstore, or over all of
+    them if it never is."""
+    running = stop < 0.5 * vstore
+    if np.count_nonzero(running) < 2:
+        running = np.ones_like(stop, dtype=bool)
+    weights = np.gradient(times)[running]
+    return float(np.sum(current[running] * weights) / np.sum(weights))
+
+
+def read_junction(path):
     try:
-        devices = flatten(read_deck(os.path.join(run, "run.sp")))
-        nodes = read_raw(os.path.join(run, "waves.raw"))
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise StressError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 6:
+        raise StressError(f"{path}: expected rows of time and value for junction, stop and vstore")
+    if not np.all(np.isfinite(data)):
+        raise StressError(f"{path}: non-finite value")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+
+
+def run_bench(root, work, header, netlist):
+    bench = os.path.join(root, "benches", "stress.sp")
+    circuit = read_deck(bench, root=root)
+    window = bench_window(circuit)
+    circuit = [line for line in circuit
+               if not line.lower().startswith(".param stress_") and line.lower() != ".end"]
+    devices = flatten(read_deck(netlist) + circuit)
+    path = os.path.join(work, "stress.sp")
+    xhigh = os.path.join(root, "benches", "xhigh.sp")
+    with open(path, "w") as handle:
+        handle.write(deck_text(header, netlist, xhigh, circuit, devices, window))
+    result = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
+    with open(os.path.join(work, "stress.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or any(line.lower().startswith("error") for line in result.stdout.splitlines()):
+        raise StressError("ngspice failed, see stress.log")
+    return devices
+
+
+def bench_window(circuit):
+    """Start, stop and step of the transient from the bench's stress_ parameters."""
+    values = {}
+    for line in circuit:
+        if line.lower().startswith(".param stress_"):
+            for word in line.split()[1:]:
+                name, _, value = word.partition("=")
+                values[name.lower()] = value
+    try:
+        return tuple(float(values[name]) for name in ("stress_start", "stress_stop", "stress_step"))
+    except (KeyError, ValueError):
+        raise StressError("benches/stress.sp needs stress_start, stress_stop and stress_step") from None
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] != "run":
+        sys.exit(__doc__.strip())
+    try:
+        work = os.environ["SIGNOFF_DIR"]
+        devices = run_bench(os.getcwd(), work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        nodes = read_raw(os.path.join(work, "waves.raw"))
+        times, junction, stop, vstore = read_junction(os.path.join(work, "junction.txt"))
         stress = worst_stress(devices, nodes)
         forward = worst_forward_bias(devices, nodes)
-    except StressError as error:
+    except (StressError, KeyError) as error:
         sys.exit(f"stress.py: {error}")
     print(f"stress_v = {stress[0]:.5g}")
     print(f"fwd_bias_mv = {1e3 * forward[0]:.5g}")
+    print(f"junction_na = {1e9 * running_mean(times, junction, stop, vstore):.5g}")
     print(f"worst stress: {stress[1]} terminals {stress[2]}; worst forward bias: {forward[1]} {forward[2]}")
     print(f"devices checked: {len(devices)}")
 

@@ -119,9 +119,68 @@ def test_unknown_subcircuit_and_missing_file_fail(tmp_path):
         stress.read_deck(tmp_path / "absent.sp")
 
 
-def test_main_prints_figures(tmp_path, capsys):
-    make_run(tmp_path, [[0, 0.0, 0.5, 1.2, 0.0], [1e-9, 0.3, 1.9, 1.2, 0.0]])
-    stress.main(["stress.py", str(tmp_path)])
-    out = capsys.readouterr().out
-    assert "stress_v = 1.9" in out
-    assert "fwd_bias_mv = " in out
+def test_main_needs_run_and_its_environment(tmp_path, monkeypatch):
+    with pytest.raises(SystemExit, match="usage"):
+        stress.main(["stress.py", str(tmp_path)])
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        stress.main(["stress.py", "run"])
+
+
+def test_probes_name_both_junctions_of_every_mos(tmp_path):
+    devices, _ = make_run(tmp_path, [[0, 0, 0, 0, 0], [1, 0, 0, 0, 0]])
+    vectors = [vector for _, vector in stress.probes(devices)]
+    assert vectors == ["@m.xdut.x1.xn.msky130_fd_pr__nfet_01v8_lvt[ibs]",
+                       "@m.xdut.x1.xn.msky130_fd_pr__nfet_01v8_lvt[ibd]",
+                       "@m.xdut.x1.xp.msky130_fd_pr__pfet_01v8_lvt[ibs]",
+                       "@m.xdut.x1.xp.msky130_fd_pr__pfet_01v8_lvt[ibd]"]
+    with pytest.raises(stress.StressError, match="no MOS"):
+        stress.probes([d for d in devices if "cap" in d[1]])
+
+
+def test_running_mean_takes_the_clocked_samples_only():
+    # 3 nA while stop is low (first half), 30 nA while it is high
+    times = np.linspace(0, 1e-3, 101)
+    vstore = np.full_like(times, 1.4)
+    stop = np.where(times < 0.5e-3, 0.0, 1.4)
+    current = np.where(stop < 0.7, 3e-9, 30e-9)
+    assert stress.running_mean(times, current, stop, vstore) == pytest.approx(3e-9, rel=0.02)
+    # stop held high throughout: the whole run is averaged
+    stop = np.full_like(times, 1.4)
+    assert stress.running_mean(times, current, stop, vstore) == pytest.approx(16.5e-9, rel=0.03)
+    # swapped halves give the other value, so the selection follows stop and not the order
+    stop = np.where(times < 0.5e-3, 1.4, 0.0)
+    current = np.where(stop < 0.7, 3e-9, 30e-9)
+    assert stress.running_mean(times, current, stop, vstore) == pytest.approx(3e-9, rel=0.02)
+
+
+def test_junction_file_garbled_or_missing_fails(tmp_path):
+    path = tmp_path / "junction.txt"
+    with pytest.raises(stress.StressError):
+        stress.read_junction(path)
+    path.write_text("0 1e-9 0 0\n1e-6 2e-9 1e-6 0\n")
+    with pytest.raises(stress.StressError, match="junction, stop and vstore"):
+        stress.read_junction(path)
+    path.write_text("0 1e-9 0 0 0 1.4\n1e-6 nan 1e-6 0 1e-6 1.4\n")
+    with pytest.raises(stress.StressError, match="non-finite"):
+        stress.read_junction(path)
+    path.write_text("0 1e-9 0 0 0 1.4\n1e-6 2e-9 1e-6 0.1 1e-6 1.4\n")
+    times, junction, stop, vstore = stress.read_junction(path)
+    assert list(junction) == [1e-9, 2e-9] and list(stop) == [0, 0.1] and list(vstore) == [1.4, 1.4]
+
+
+def test_window_needs_every_parameter():
+    lines = [".param stress_start=1e-3 stress_stop=2e-3 stress_step=0.2e-6"]
+    assert stress.bench_window(lines) == (1e-3, 2e-3, 0.2e-6)
+    with pytest.raises(stress.StressError, match="stress_step"):
+        stress.bench_window([".param stress_start=1e-3 stress_stop=2e-3"])
+
+
+def test_deck_saves_every_node_and_sums_forward_currents_only(tmp_path):
+    devices, _ = make_run(tmp_path, [[0, 0, 0, 0, 0], [1, 0, 0, 0, 0]])
+    text = stress.deck_text("h.spice", "n.spice", "x.sp", ["vin in 0 1"], devices, (1e-3, 2e-3, 1e-7))
+    for node in ("in", "out", "well", "xdut.x1.g"):
+        assert f"save v({node})" in text
+    assert "save v(0)" not in text
+    assert "let junction = junction + (@m.xdut.x1.xp.msky130_fd_pr__pfet_01v8_lvt[ibd] gt 0)" in text
+    assert "tran 1e-07 0.002 0.001" in text
