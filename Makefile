@@ -29,11 +29,14 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# both configurations run, and either one's failure fails the target
+# both configurations run side by side, the drawn core on one core; either one's failure
+# fails the target
 signoff: layout
+	signoff run signoff/ccvd_pump.toml -j 1 > build/ccvd_pump.signoff.log 2>&1 & core=$$!; \
 	status=0; \
-	signoff run signoff/ccvd_pump.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	signoff run $(CONFIG) -j 7 || status=1; \
+	wait $$core || status=1; \
+	cat build/ccvd_pump.signoff.log; \
 	exit $$status
 
 devices-table:

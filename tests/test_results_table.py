@@ -36,3 +36,40 @@ def test_missing_markers_fail():
         results_table.splice("# title\n", "run", results_table.rows(TABLE))
     with pytest.raises(results_table.TableError):
         results_table.splice(readme() + readme(), "run", results_table.rows(TABLE))
+
+
+def write_project(root):
+    (root / "signoff").mkdir()
+    (root / "benches").mkdir()
+    (root / "cells").mkdir()
+    (root / "signoff" / "cspump.limits.toml").write_text(
+        '[[spec]]\nname = "a"\nfigure = "whole.v"\nabout = "Settled vstore"\n'
+        '[[spec]]\nname = "b"\nfigure = "det.v"\nabout = "Trip"\n'
+        '[[spec]]\nname = "c"\nfigure = "model.v"\nabout = "Model"\n')
+    (root / "signoff" / "cspump.toml").write_text(
+        '[[bench]]\nname = "whole"\ndeck = "benches/whole.sp"\n'
+        '[[bench]]\nname = "det"\ndeck = "benches/det.sp"\n')
+    (root / "benches" / "whole.sp").write_text("* whole\n.include benches/harness.sp\n")
+    (root / "benches" / "harness.sp").write_text("* harness\nxdut in 0 out cspump\n")
+    (root / "benches" / "det.sp").write_text("* det\n* xnot a cspump\nxdut a b vdet\n")
+
+
+def test_sources_follow_includes_to_the_core(tmp_path):
+    write_project(tmp_path)
+    found = results_table.sources(results_table.CONFIGS, str(tmp_path))
+    assert found == {"Settled vstore": "extracted core", "Trip": "schematic", "Model": "not built"}
+
+
+def test_source_column_added_and_unknown_row_fails(tmp_path):
+    lines = results_table.with_sources(results_table.rows(TABLE), {"Settled vstore": "extracted core"})
+    assert lines[0].endswith("| Status | Netlist |")
+    assert lines[2].endswith("| met on the schematic | extracted core |")
+    with pytest.raises(results_table.TableError, match="Settled vstore"):
+        results_table.with_sources(results_table.rows(TABLE), {"Trip": "schematic"})
+
+
+def test_missing_deck_fails(tmp_path):
+    write_project(tmp_path)
+    (tmp_path / "benches" / "harness.sp").unlink()
+    with pytest.raises(results_table.TableError, match="harness.sp"):
+        results_table.sources(results_table.CONFIGS, str(tmp_path))
