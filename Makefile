@@ -34,7 +34,7 @@ devices-table:
 
 # loss budget of the blocks with vstore held, clock stopped and running; not part of sign-off
 LOSS := build/loss
-LOSS_SIM := signoff sim benches/loss.toml loss --schematic -j 3 --at stopped=0,1
+LOSS_SIM := signoff sim benches/loss.toml loss --schematic -j 2 --at stopped=0,1
 
 loss:
 	$(PYTHON) scripts/loss.py probes benches/loss_blocks.sp xpump $(LOSS)

@@ -3,15 +3,13 @@
 * harvester: ideal step behind 10 kohm, 1 us edge
 vsrc vsrc 0 pwl(0 0 1u {vdd})
 rsrc vsrc vin 10k
-vpwroff pwr_off 0 0
+vpwroff pwroff_drive 0 0
+rpwroff pwroff_drive pwr_off 10k
 .include benches/trim.sp
 
-* blocks as in the top cell, with ammeters on the ring, drivers and detector
-vmring vin vin_ring 0
-xring vin_ring 0 pwr_off stop vck ck ring7
-vmdrv vck vdrv 0
-xclk vck vdrv 0 ck ph1 ph2 clkgen
-xpump vin 0 ph1 ph2 pwr_off vstore ccvd_pump
+* blocks as in the top cell, the clock path's branches and the detector on ammeters
+.include benches/clock_meters.sp
+xpump vin 0 ph1 ph2 k1 k1b k2 k2b pwr_off stop nbias vstore s1 s2 ccvd_pump
 vmdet vstore vdet_supply 0
 xdet vdet_supply 0 trim2 trim1 trim0 pwr_off v_ok stop vdet
 cstore vstore 0 20p
@@ -23,22 +21,29 @@ set num_threads=1
 .include benches/xhigh.sp
 set wr_singlescale
 set wr_vecnames
-save v(vsrc) v(vin) v(vck) v(vstore) v(stop) v(ck) i(vmring) i(vmdrv) i(vmdet)
+save v(vsrc) v(vin) v(s1) v(vck) v(vb) v(vstore) v(stop) v(ph1)
+save i(vmring) i(vmboost) i(vmrstore) i(vmlogic) i(vmpre) i(vmdrv) i(vmdet)
 
 * ring period, then the run
-let cycles = 2500
-let least_s = 0
-set ring_clock = ck
+let cycles = 100
+let least_s = 3m
+set ring_clock = ph1
 .include benches/period.sp
 
 let vin = v(vin)
 let iring = i(vmring)
+let s1 = v(s1)
+let iboost = i(vmboost)
+let vstore = v(vstore)
+let iringstore = i(vmrstore)
 let vck = v(vck)
 let idrv = i(vmdrv)
-let vstore = v(vstore)
+let vb = v(vb)
+let ipre = i(vmpre)
+let ilogic = i(vmlogic)
 let idet = i(vmdet)
 let stop = v(stop)
-let ck = v(ck)
-wrdata waves.txt vin iring vck idrv vstore idet stop ck
+let ck = v(ph1)
+wrdata waves.txt vin iring s1 iboost vstore iringstore vck idrv vb ipre ilogic idet stop ck
 .endc
 .end

@@ -35,9 +35,11 @@ xjp fwd 0 fwd 0 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 p
 
 .control
 set num_threads=1
+.include benches/xhigh.sp
 set wr_singlescale
 set wr_vecnames
-save v(vsrc) v(vin) v(vck) v(vstore) v(ck) i(vmin) i(vmring) i(vmlogic) i(vmdrv) i(vmpump) i(vmout) i(vmdet)
+save v(vsrc) v(vin) v(vck) v(vb) v(s1) v(vstore) v(ph1) v(xring.warm)
+save i(vmin) i(vmring) i(vmboost) i(vmrstore) i(vmlogic) i(vmpre) i(vmdrv) i(vmpump) i(vmout) i(vmdet)
 save i(vmqn) i(vmqnb) i(vmqp) i(vmqpb)
 save @m.xjn.msky130_fd_pr__nfet_01v8_lvt[ibs] @m.xjn.msky130_fd_pr__nfet_01v8_lvt[ibd]
 save @m.xjp.msky130_fd_pr__pfet_01v8_lvt[ibs] @m.xjp.msky130_fd_pr__pfet_01v8_lvt[ibd]
@@ -49,7 +51,7 @@ if stopped > 0.5
 else
   let cycles = 40
   let least_s = 0
-  set ring_clock = ck
+  set ring_clock = ph1
   .include benches/period.sp
 end
 
@@ -64,15 +66,21 @@ let bp = i(vmqp) / i(vmqpb)
 .include build/loss/probes_sum.sp
 let vin = v(vin)
 let vck = v(vck)
+let vb = v(vb)
+let s1 = v(s1)
 let vstore = v(vstore)
-let ck = v(ck)
+let ck = v(ph1)
+let warm = v(xring.warm)
 let iin = i(vmin)
 let iring = i(vmring)
+let iboost = i(vmboost)
+let iringstore = i(vmrstore)
 let ilogic = i(vmlogic)
+let ipre = i(vmpre)
 let idrv = i(vmdrv)
 let ipump = i(vmpump)
 let iout = i(vmout)
 let idet = i(vmdet)
-wrdata waves.txt vin vck vstore ck iin iring ilogic idrv ipump iout idet kn kp bn bp $loss_vectors
+wrdata waves.txt vin vck vb s1 vstore ck warm iin iring iboost iringstore ilogic ipre idrv ipump iout idet kn kp bn bp $loss_vectors
 .endc
 .end

@@ -43,118 +43,223 @@ Loss budget
 
 The loss decks hold vstore with a source, run the four blocks with an ammeter on every supply branch
 between them, and show where the input current goes. They are diagnostics outside the sign-off run,
-made by ``make loss``, and the tables below are its output for the first cut's cells (commit 4af7740).
-The block wiring is in benches/loss_blocks.sp and the deck in benches/loss.sp. scripts/loss.py makes
-the probe lists from the cells that the wiring places, the figures of each run and the tables. The
-wiring file is the part to adapt for a new cut.
+made by ``make loss``. The block wiring is in benches/loss_blocks.sp, which places ring7 and clkgen
+through benches/clock_meters.sp, and the deck is benches/loss.sp. scripts/loss.py makes the probe
+lists from the cells that the wiring places, the figures of each run and the tables. The wiring files
+are the part to adapt for a new cut.
 
-Each condition is run twice. With the clock stopped, stop is driven high through 10 kΩ from the start,
-vstore is held at 1.45 V, and the figures are means over the last quarter of a 1 ms run. With the clock
-running, stop is low, vstore is held at 1.25 V, and the figures are means over the last 20 whole clock
-cycles of 40. vin comes from the condition's voltage through 10 kΩ, and the process corners carry their
-own resistor and capacitor corners (ss with high, ff with low). The detector's stop output drives a
-5 fF load in place of the ring.
+Each condition is run twice. With the clock stopped, stop is driven high through 10 kΩ, vstore is held
+at 1.45 V, and the figures are means over the last quarter of a 1 ms run. With the clock running, stop
+is low, vstore is held at 1.25 V, and the figures are means over the last 20 whole cycles of ph1 out of
+40. vin comes from the condition's voltage through 10 kΩ, and the process corners carry their own
+resistor and capacitor corners (ss with high, ff with low). The detector's stop output drives 16 fF,
+the gates of ring7's and the pump's stop inverters, in place of the blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ammeter
+     - Branch
+     - Carries
+   * - vmin
+     - vin pin
+     - the whole input current
+   * - vmring
+     - ring7 vin
+     - power-off header, cold ring, vck decoupling, and the final drivers through vck
+   * - vmboost
+     - ring7 boost, from s1
+     - the reservoir on s1, and vb once warm is high (warm ring, bias, tap select, clkgen's vlog and vb)
+   * - vmrstore
+     - ring7 vstore
+     - stop buffer and warm detection
+   * - vmlogic
+     - clkgen vlog, from vb
+     - window logic
+   * - vmpre
+     - clkgen vb
+     - pre-drivers, final drivers' gates and the boosted clocks
+   * - vmdrv
+     - clkgen vck
+     - final phase drivers (bottom plates)
+   * - vmpump, vmout
+     - ccvd_pump vin and vstore
+     - stage 1 switches and precharge diodes, net current into vstore
+   * - vmdet
+     - vdet vstore
+     - detector
 
 The items are taken as follows.
 
-* The ring's input ammeter carries the ring, clkgen's logic and the drivers, so the ring's own figure
-  is that current less the other two.
-* The junction current of a dynamic-threshold device (body on gate) is the sum of BSIM4's ibs and ibd
-  for that device, read with ``--schematic`` from device probes such as
-  ``@m.xpump.xn1a.msky130_fd_pr__nfet_01v8_lvt[ibs]``. ngspice 45 answers id, vds, ibs, ibd, isub and
-  igidl for these devices. The terminal currents of ``.option savecurrents`` (ib, ig, is) stay empty.
+* ring7 passes vck and vb on to clkgen, so its own figure is its vin and boost currents less clkgen's
+  vlog, vb and vck currents. Its current from vstore is a row of its own.
+* ring7's boost current is charge that stage 1 delivers to s1, so it is already part of the pump input
+  and of the final drivers' current, and it is not added to the total. Stage 1 takes that charge
+  twice from vin, once through its switch and once through its bottom plate, so the table gives its
+  cost at the input as twice the boost current and, while running, that cost's share of the input
+  current. While stopped, s1's charge comes from the flying capacitors and is made up in the next
+  burst at the same cost.
+* The final drivers' excess is their current less four times the net output current and less the
+  boost current, the charge that the bottom plates must move in an ideal cascade.
+* The junction current of a device is the sum of BSIM4's ibs and ibd wherever they are forward
+  biased (positive in both types), read with ``--schematic`` from device probes such as
+  ``@m.xpump.xn1a.msky130_fd_pr__nfet_01v8_lvt[ibs]``, for every MOS of every block including its
+  subcircuits. ngspice 45 answers id, vds, ibs, ibd, isub and igidl for these devices. The terminal
+  currents of ``.option savecurrents`` (ib, ig, is) stay empty.
 * Reversion is the current that the pump's switches carry from the output side back towards vin. BSIM4
   gives id as a magnitude, so its direction is taken from vds, which ngspice signs by device type.
 * Backflow is the reverse part of the current from the pump into vstore.
 * The parasitic bipolars are not in the netlists. The deck biases the kit's sky130_fd_pr__npn_05v5
   (1 um² emitter) and sky130_fd_pr__pnp_05v5 (11.56 um² emitter) at a forward bias of the input
-  voltage, beside a dynamic-threshold NMOS and PMOS with 5.8 um² of junction at the same bias. The
-  estimate scales each block's junction current by the ratio of collector current to junction current
-  for equal areas. The bound multiplies each block's junction current by the bipolar's current gain,
-  as if all junction current were base current.
+  voltage, beside an NMOS and a PMOS with 5.8 um² of junction at the same bias. The estimate scales
+  each block's junction current by the ratio of collector current to junction current for equal
+  areas. The bound multiplies each block's junction current by the bipolar's current gain, as if all
+  junction current were base current.
 
 The junction rows name the instances of benches/loss_blocks.sp (xring is ring7, xclk is clkgen, xpump
 is ccvd_pump and xdet is vdet).
 
-First cut, clock stopped
-~~~~~~~~~~~~~~~~~~~~~~~~
+The tables below were made by ``make loss`` on the cells of commit 9528bff, with LOSS_SIM set to run
+one simulation at a time (``-j 1``).
 
+Second cut, clock stopped
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=====================================================  ==============  =============  ==============  ==============  ==============
 nA unless noted                                        tt 27 C 0.35 V  ss 0 C 0.30 V  ss 70 C 0.35 V  ff 70 C 0.30 V  ff 70 C 0.35 V
-vin pin (mV)                                           350             300            347             281             327
-clock rail vck (mV)                                    350             300            347             280             326
+=====================================================  ==============  =============  ==============  ==============  ==============
+vin pin (mV)                                           350             300            350             300             350
+clock rail vck (mV)                                    350             300            350             300             350
+boosted rail vb (mV)                                   9.45            8.52           4.13            0.157           0.267
+first stage s1 (mV)                                    667             581            677             598             688
+warm ring selected (% of the window)                   100             100            100             100             100
 vstore held at (V)                                     1.45            1.45           1.45            1.45            1.45
-input current, total                                   32.3            0.265          288             1941            2326
-input current, change from the quarter before (%)      -0.00268        -9.55          0.00296         0.000803        0.00189
-ring, header and stop synchroniser                     2.79            0.0342         33.5            123             151
-non-overlap logic                                      2.9             0.0394         58.9            65.3            94.6
-drivers                                                27.3            0.215          205             1836            2157
-pump input (stage 1 and precharge diodes)              -0.629          -0.0242        -9.12           -83.1           -77.6
-net current into vstore                                -0.744          -0.0277        -11.2           -83.9           -80.2
-backflow from vstore (reverse part)                    0.987           0.0277         11.2            83.9            80.2
+input current, total                                   0.446           0.0532         0.959           3.83            5.22
+input current, change from the quarter before (%)      -34.8           -15.7          -17.7           -6.09           -12.5
+pump input (stage 1 switches and precharge diodes)     0.00727         0.00147        0.0102          -0.00478        -0.0031
+clock path input (ring7 vin)                           0.438           0.0517         0.949           3.83            5.22
+boosted rail, taken from s1 (ring7 boost)              0.203           0.00144        0.168           0.00459         0.0037
+boosted rail, cost at the input (2 x s1 current)       0.407           0.00288        0.337           0.00917         0.0074
+ring7, net of what it passes to clkgen                 0.202           0.00433        0.153           0.00328         0.00191
+non-overlap logic (clkgen vlog)                        0.00345         0.000129       0.00453         0.0012          0.00203
+pre-drivers and boosted clocks (clkgen vb)             -0.00178        -0.00116       0.0103          3.14e-05        -1.5e-05
+final drivers (clkgen vck)                             0.438           0.0499         0.95            3.83            5.22
+net current into vstore                                -0.0222         -0.0117        -0.0239         -2.59           -2.53
+backflow from vstore (reverse part)                    0.0446          0.0117         0.0383          2.59            2.53
+ring7, from vstore (stop buffer, warm detection)       0.483           0.0292         0.564           2.88            4.27
 detector, from vstore                                  2.8             0.295          9.65            43              43
-switches, reverse current (reversion)                  5.1             0.158          63              641             610
-junctions of dynamic-threshold devices, xclk           10.5            0.147          237             43.5            157
-junctions of dynamic-threshold devices, xdet           0.0211          0.00644        1.1             1.16            1.16
-junctions of dynamic-threshold devices, xpump          0.988           0.0829         36.8            53              39.2
-junctions of dynamic-threshold devices, xring          1.26            0.0201         32.1            5.46            19.3
-parasitic bipolars, kit model scaled to the junctions  0.159           0.0429         5.91            2.28            6.25
-parasitic bipolars, bound at the kit's current gain    21.8            0.234          3300            668             2317
+switches, reverse current (reversion)                  0.00183         0.00106        0.0111          0.294           0.227
+forward-biased junctions, xclk                         2.44e-05        0.000145       1.23e-05        6.12e-07        1.03e-06
+forward-biased junctions, xdet                         0.0211          0.00644        1.1             1.16            1.16
+forward-biased junctions, xpump                        0.00424         0.000914       0.00905         0.000495        0.000745
+forward-biased junctions, xring                        1.08e-10        7.34e-12       1.3e-09         7.07e-10        1.16e-11
+parasitic bipolars, kit model scaled to the junctions  0.000317        0.00122        0.0207          0.0238          0.0323
+parasitic bipolars, bound at the kit's current gain    0.0436          0.00669        12              7.62            12.5
 npn collector against n+ junction current, same area   0.0123          0.172          0.0186          0.0205          0.0278
 pnp collector against p+ junction current, same area   0.0333          0.00421        0.0714          0.0634          0.098
 npn current gain                                       1.72            0.941          10.8            6.55            10.8
 pnp current gain                                       1.1             0.0263         6.27            4.33            6.77
+=====================================================  ==============  =============  ==============  ==============  ==============
 
-First cut, clock running
-~~~~~~~~~~~~~~~~~~~~~~~~
+Second cut, clock running
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-nA unless noted                                         tt 27 C 0.35 V  ss 0 C 0.30 V  ss 70 C 0.35 V  ff 70 C 0.30 V  ff 70 C 0.35 V
-vin pin (mV)                                            329             299            328             267             292
-clock rail vck (mV)                                     325             294            323             265             290
-vstore held at (V)                                      1.25            1.25           1.25            1.25            1.25
-efficiency at the held vstore (%)                       39              25.4           33.4            -21.1           -1.1
-input current, total                                    2124            73.1           2224            3335            5792
-ring, header and stop synchroniser                      46.8            2.48           69              142             201
-non-overlap logic                                       35.9            1.64           53.7            208             271
-drivers                                                 1799            63.9           1864            3132            5229
-drivers beyond the pumped charge (stages x net output)  934             46.2           1089            3728            5288
-pump input (stage 1 and precharge diodes)               242             5.04           238             -147            90.6
-net current into vstore                                 216             4.45           194             -149            -14.8
-backflow from vstore (reverse part)                     46.6            6.48           35.7            149             110
-detector, from vstore                                   2.06            0.215          7.27            32.7            32.7
-switches, forward current                               1945            48.9           1878            176             1523
-switches, reverse current (reversion)                   115             10.9           132             1353            1167
-reversion, share of forward (%)                         5.91            22.2           7.01            767             76.6
-junctions of dynamic-threshold devices, xclk            4.81            0.123          126             23.7            49.4
-junctions of dynamic-threshold devices, xdet            0.0159          0.00559        0.802           0.844           0.844
-junctions of dynamic-threshold devices, xpump           0.827           0.0213         28              10.8            16
-junctions of dynamic-threshold devices, xring           0.474           0.0154         13.4            2.62            5.35
-parasitic bipolars, kit model scaled to the junctions   0.0777          0.0277         3.3             0.81            2.09
-parasitic bipolars, bound at the kit's current gain     10.5            0.152          1801            248             765
-npn collector against n+ junction current, same area    0.0123          0.172          0.0186          0.0205          0.0278
-pnp collector against p+ junction current, same area    0.0333          0.00421        0.0714          0.0634          0.098
-npn current gain                                        1.72            0.941          10.8            6.55            10.8
-pnp current gain                                        1.1             0.0263         6.27            4.33            6.77
+=====================================================  ==============  =============  ==============  ==============  ==============
+nA unless noted                                        tt 27 C 0.35 V  ss 0 C 0.30 V  ss 70 C 0.35 V  ff 70 C 0.30 V  ff 70 C 0.35 V
+=====================================================  ==============  =============  ==============  ==============  ==============
+vin pin (mV)                                           342             300            343             294             337
+clock rail vck (mV)                                    342             299            343             294             337
+boosted rail vb (mV)                                   560             515            563             490             532
+first stage s1 (mV)                                    560             516            564             490             533
+warm ring selected (% of the window)                   100             100            100             100             100
+vstore held at (V)                                     1.25            1.25           1.25            1.25            1.25
+efficiency at the held vstore (%)                      65.5            -164           59.5            43.6            58.6
+input current, total                                   760             33.4           685             607             1279
+pump input (stage 1 switches and precharge diodes)     175             16.6           165             154             295
+clock path input (ring7 vin)                           586             16.8           520             452             985
+boosted rail, taken from s1 (ring7 boost)              38.9            17             48.6            85.3            97.8
+boosted rail, cost at the input (2 x s1 current)       77.7            33.9           97.1            171             196
+boosted rail, share of the input current (%)           10.2            102            14.2            28.1            15.3
+ring7, net of what it passes to clkgen                 12.1            5.47           13              27.8            34.2
+non-overlap logic (clkgen vlog)                        7.37            3.14           9.5             15.8            17.3
+pre-drivers and boosted clocks (clkgen vb)             19.4            8.36           26.1            41.7            46.3
+final drivers (clkgen vck)                             586             16.8           520             452             985
+final drivers beyond the pumped charge                 26.7            52.3           41.2            128             136
+net current into vstore                                130             -13.1          108             59.8            188
+backflow from vstore (reverse part)                    5.43            13.2           7.54            11              7.64
+ring7, from vstore (stop buffer, warm detection)       0.261           0.0184         0.361           3.62            4.25
+detector, from vstore                                  2.06            0.215          7.64            32.7            32.7
+switches, forward current                              1163            40.7           1027            797             1848
+switches, reverse current (reversion)                  0.844           9.63           1.43            75.4            77.1
+reversion, share of forward (%)                        0.0726          23.7           0.139           9.46            4.17
+forward-biased junctions, xclk                         1.71e-05        4.18e-05       0.000235        0.000121        0.000124
+forward-biased junctions, xdet                         0.0159          0.00559        0.83            0.844           0.844
+forward-biased junctions, xpump                        0.000543        0.000404       0.00395         0.00143         0.00515
+forward-biased junctions, xring                        7.16e-05        1.16e-05       0.00019         0.000134        0.000284
+parasitic bipolars, kit model scaled to the junctions  0.000212        0.00102        0.0157          0.0173          0.0237
+parasitic bipolars, bound at the kit's current gain    0.0283          0.00558        8.55            5.54            9.13
+npn collector against n+ junction current, same area   0.0123          0.172          0.0187          0.0205          0.0278
+pnp collector against p+ junction current, same area   0.0333          0.00421        0.0714          0.0634          0.098
+npn current gain                                       1.72            0.941          10.3            6.55            10.8
+pnp current gain                                       1.1             0.0263         6.27            4.33            6.77
+=====================================================  ==============  =============  ==============  ==============  ==============
 
 Summary
 ~~~~~~~
 
-At typical, while running, the drivers take 1.80 of the 2.12 uA from vin, and 0.93 uA of that is
-beyond the charge that the four stages pump: bottom-plate parasitics, switch gates and crowbar current.
-Between bursts the clock path still draws 32 nA, 27 nA of it through the drivers.
+At typical, while running, the final drivers take 586 of the 760 nA from vin, and 27 nA of that is
+beyond the charge that the four stages pump and the charge taken from s1. ring7 takes 38.9 nA from s1
+for vb. clkgen's pre-drivers and boosted clocks use 19.4 nA of it, the window logic 7.4 nA, and the
+warm ring, its bias and the tap select 12.1 nA. Counted twice, that charge is 10% of the input current.
+The efficiency into a store held at 1.25 V is 65.5%, and reversion is 0.07% of the forward current.
+While stopped, vin supplies 0.45 nA, still falling by a third from one quarter of the run to the next,
+and vstore supplies the detector (2.8 nA) and ring7's stop buffer and warm detection (0.48 nA).
 
-At ss 0 C and 0.30 V the switches carry 22% of their forward current backwards, and only 4.4 nA
-reaches a store held at 1.25 V.
+At ss 0 C and 0.30 V, s1 and vb reach only 0.52 V. The switches carry 24% of their forward current
+backwards, and the pump takes 13 nA back from a store held at 1.25 V. ring7 takes 17 nA from s1, which
+counted twice exceeds the whole input current of 33 nA. The factor of two assumes an ideal doubler and
+overstates the cost where s1 reaches only 1.7 times vin.
 
-At ss 70 C and 0.35 V the junctions of the dynamic-threshold devices draw 168 nA while running and
-307 nA while stopped, most of it in clkgen (126 and 237 nA).
+At ff 70 C the clock path draws 452 and 985 nA while running at 0.30 and 0.35 V, and the final drivers
+move 128 and 136 nA beyond the pumped charge. vb takes 85 and 98 nA from s1, 28% and 15% of the input
+current when counted twice. While stopped, the final drivers leak 3.8 and 5.2 nA from vck, and vstore
+loses 2.6 and 2.5 nA back through the pump and 2.9 and 4.3 nA into ring7, beside the detector's 43 nA.
 
-At ff 70 C the stopped drivers leak 1.84 uA at 0.30 V and 2.16 uA at 0.35 V. Running, the clock path
-draws 3.5 and 5.7 uA, which pulls vin 33 and 58 mV below the source, and the pump takes charge back
-from a store held at 1.25 V (149 and 15 nA). The detector alone draws 33 to 43 nA from vstore there.
+Forward-biased junctions draw at most 1.2 nA in any run, nearly all of it in the detector, and the
+parasitic bipolar bound at the kit's current gain stays below 13 nA.
 
-The parasitic bipolars add at most 6 nA when the kit's models are scaled to the junctions. At the
-kit's current gain, as if every junction current were base current, the bound reaches 1.8 uA running
-and 3.3 uA stopped at ss 70 C, so the junction currents themselves must stay small.
+Control power
+~~~~~~~~~~~~~
+
+The ctrlpow bench (benches/ctrlpow.sp) runs the four blocks as in the top cell with no load from the
+preset cascade, with the clock path's branches and the detector on the ammeters of
+benches/clock_meters.sp. Its figures are means over the last regulation cycle, from one rise of stop
+past 80% of vstore to the next. ring7's power is its input from vin, s1 and vstore less what it passes
+to clkgen on vck and vb. The figures below were made by
+``signoff sim signoff/cspump.toml ctrlpow --corner tt --at vdd=0.35``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (nW)
+   * - ring7, vin less the final drivers' vck
+     - 0.42
+   * - ring7, s1 less clkgen's vb and vlog
+     - 5.35
+   * - ring7, from vstore
+     - 32.6
+   * - clkgen window logic (vlog)
+     - 2.99
+   * - detector
+     - 2.44
+   * - total (limit 30 at typical)
+     - 43.8
+
+The cycle lasts 1.73 ms and is not a regulated one. The detector's stop sits between 0.40 and 0.50 V
+while vstore falls from 1.51 to 0.69 V, ring7's stop buffer conducts from vstore throughout, and 32.2
+nW of ring7's power from vstore falls in that part of the cycle. doc/failures.rst records the run.
+
 Clock path
 ----------
 

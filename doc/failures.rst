@@ -425,3 +425,43 @@ cut's detector) keeps the 25 nA load on. Three attempts are recorded above (vb f
 W 20 drivers, vb from s2, vb from s1 with a reservoir and W 240 and W 40 drivers). Not fixed: the
 pump's switches need a boosted clock near 0.6 V at ss 0 C, which no node of this cascade gives under
 the clock path's own load.
+
+Loss and control-power benches
+------------------------------
+
+The entries below were met while the loss and control-power benches were moved to the cold and warm
+rings.
+
+Benches on the first cut's ports
+--------------------------------
+
+benches/loss_blocks.sp and benches/ctrlpow.sp still placed ring7, clkgen and ccvd_pump with the first
+cut's ports, so neither deck ran once the clock path gained the boost input, vb, vlog, the boosted
+clocks and the taps n0, n1, n2 and n6. Both now include benches/clock_meters.sp, which places ring7 and
+clkgen as in the top cell with an ammeter on each supply branch.
+
+Control-power run sized for the first cut's ring
+------------------------------------------------
+
+The ctrlpow deck ran 2500 ring periods, a few milliseconds with the first cut's ring. With the warm
+ring's 34.7 us period at tt that is 87 ms of simulated time, and the run was stopped unfinished after
+20 minutes. It now runs at least 100 periods and 3 ms, which covers two regulation cycles at tt.
+
+Regulation cycles taken from a hovering stop
+--------------------------------------------
+
+whole.py took a regulation cycle between two crossings of stop through half of vstore. In the ctrlpow
+run at tt, stop hovered near half of vstore and crossed it many times, and the figure (62.9 nW) came
+from a 12.5 us stretch between two such crossings. A cycle now runs from one rise of stop past 80% of
+vstore to the next, with a fall below 20% between them.
+
+Control power lost to the stop buffer at tt
+-------------------------------------------
+
+``signoff sim signoff/cspump.toml ctrlpow --corner tt --at vdd=0.35`` gave 43.8 nW against a limit of
+30 nW. When vstore passed 1.51 V with no load, the detector's stop rose only to 0.40 to 0.50 V and stayed
+there. ring7's stop buffer, an inverter on vstore, then drew 100 to 250 nA from vstore (peaks of
+0.88 uA), and vstore fell to 0.69 V in 500 us. stop then went fully high at a 0.7 V store and held the
+clock for 165 us, and the cycle repeated every 1.73 ms. Over one cycle ring7 takes 32.6 nW from
+vstore, 32.2 nW of it while stop lies between 20% and 80% of vstore. Not fixed: the cells were not changed. The stop output must
+reach a full level, or the stop buffer must tolerate a mid-level input, before the row can be judged.

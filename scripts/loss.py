@@ -18,6 +18,14 @@ CELLS = "cells"
 STAGES = 4
 MEAN_CYCLES = 20
 STOPPED_SHARE = 0.25
+SWITCH_DRAIN = "top"
+
+# the branches must add up to the input current within this share, or within BRANCH_FLOOR
+BRANCH_SHARE = 1e-3
+BRANCH_FLOOR = 1e-12
+
+# charge taken from s1 passes stage 1 once through its switch and once through its bottom plate
+STAGE1_FACTOR = 2
 
 # condition columns of the table: process, temperature, input
 CONDITIONS = [("tt", 27, 0.35), ("ss", 0, 0.30), ("ss", 70, 0.35), ("ff", 70, 0.30), ("ff", 70, 0.35)]
@@ -25,22 +33,31 @@ CONDITIONS = [("tt", 27, 0.35), ("ss", 0, 0.30), ("ss", 70, 0.35), ("ff", 70, 0.
 ROWS = [
     ("vin_mv", "vin pin (mV)"),
     ("vck_mv", "clock rail vck (mV)"),
+    ("vb_mv", "boosted rail vb (mV)"),
+    ("s1_mv", "first stage s1 (mV)"),
+    ("warm_pct", "warm ring selected (% of the window)"),
     ("vstore_v", "vstore held at (V)"),
     ("efficiency_pct", "efficiency at the held vstore (%)"),
     ("iin_na", "input current, total"),
     ("iin_drift_pct", "input current, change from the quarter before (%)"),
-    ("ring_na", "ring, header and stop synchroniser"),
-    ("logic_na", "non-overlap logic"),
-    ("drivers_na", "drivers"),
-    ("drivers_excess_na", "drivers beyond the pumped charge (stages x net output)"),
-    ("pump_in_na", "pump input (stage 1 and precharge diodes)"),
+    ("pump_in_na", "pump input (stage 1 switches and precharge diodes)"),
+    ("clock_in_na", "clock path input (ring7 vin)"),
+    ("boost_na", "boosted rail, taken from s1 (ring7 boost)"),
+    ("boost_input_na", "boosted rail, cost at the input (2 x s1 current)"),
+    ("boost_share_pct", "boosted rail, share of the input current (%)"),
+    ("ring_na", "ring7, net of what it passes to clkgen"),
+    ("logic_na", "non-overlap logic (clkgen vlog)"),
+    ("predrivers_na", "pre-drivers and boosted clocks (clkgen vb)"),
+    ("drivers_na", "final drivers (clkgen vck)"),
+    ("drivers_excess_na", "final drivers beyond the pumped charge"),
     ("out_na", "net current into vstore"),
     ("backflow_na", "backflow from vstore (reverse part)"),
+    ("ring_store_na", "ring7, from vstore (stop buffer, warm detection)"),
     ("detector_na", "detector, from vstore"),
     ("forward_na", "switches, forward current"),
     ("reverse_na", "switches, reverse current (reversion)"),
     ("reversion_pct", "reversion, share of forward (%)"),
-    ("body", "junctions of dynamic-threshold devices"),
+    ("body", "forward-biased junctions"),
     ("bipolar_na", "parasitic bipolars, kit model scaled to the junctions"),
     ("bipolar_max_na", "parasitic bipolars, bound at the kit's current gain"),
     ("kn", "npn collector against n+ junction current, same area"),
@@ -54,27 +71,65 @@ class LossError(Exception):
     pass
 
 
-def mos_devices(cell_text):
-    """MOS instances of a cell with their model, type, gate and body."""
-    devices = []
-    for line in cell_text.splitlines():
+def subcircuits(text):
+    """Ports and instance lines of every subcircuit in a netlist, by name."""
+    cells, current = {}, None
+    for line in text.splitlines():
         words = line.split("$")[0].split()
-        if len(words) < 6 or not words[0].lower().startswith("x"):
+        if not words or words[0].startswith("*"):
             continue
-        model = words[5]
-        if "__nfet_" not in model and "__pfet_" not in model:
-            continue
-        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        if float(params.get("m", 1)) != 1:
-            raise LossError(f"{words[0]}: m other than 1 is not handled")
-        devices.append({
-            "name": words[0],
-            "model": model,
-            "type": "n" if "__nfet_" in model else "p",
-            "gate": words[2],
-            "body": words[4],
-        })
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = cells[words[1]] = {"ports": ports, "lines": []}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            current["lines"].append(words)
+    return cells
+
+
+def mos_devices(text, cell, prefix="", nodes=None):
+    """MOS instances under a cell, its own subcircuits expanded, with their path, model, type and nodes.
+
+    Nodes are named as in the cell, so that a nested device's terminals on the cell's nets can be told
+    apart from its own inner nets (path.node)."""
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise LossError(f"no subcircuit {cell}")
+    devices = []
+    for words in cells[cell]["lines"]:
+        name = prefix + words[0]
+        pins = [word for word in words[1:] if "=" not in word]
+        model = pins[-1]
+        terminals = [nodes.get(pin, f"{prefix}{pin}") if nodes is not None else pin for pin in pins[:-1]]
+        if "__nfet_" in model or "__pfet_" in model:
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if len(terminals) != 4:
+                raise LossError(f"{name}: a MOS needs four terminals")
+            if float(params.get("m", 1)) != 1:
+                raise LossError(f"{name}: m other than 1 is not handled")
+            drain, gate, source, body = terminals
+            devices.append({"name": name, "model": model, "type": "n" if "__nfet_" in model else "p",
+                            "drain": drain, "gate": gate, "source": source, "body": body})
+        elif model in cells:
+            inner = cells[model]["ports"]
+            if len(inner) != len(terminals):
+                raise LossError(f"{name}: {len(terminals)} nodes for {len(inner)} ports of {model}")
+            devices += mos_devices(text, model, f"{name}.", dict(zip(inner, terminals)))
     return devices
+
+
+def inline_includes(text, read):
+    """The wiring with each .include of a bench file replaced by its text."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            lines += inline_includes(read(words[1]), read).splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def block_instances(wiring_text):
@@ -94,18 +149,20 @@ def probe(instance, device, quantity):
 def probe_lists(blocks, pump, read_cell):
     """ngspice lines that save the probes, and lines that sum them into one vector a block and type.
 
-    A dynamic-threshold device (body on gate) forward-biases its junctions by its gate drive.
-    ngspice's BSIM4 gives [id] as a magnitude, so the direction comes from [vds], which it
-    signs by type (positive when an NMOS drain or a PMOS source is the higher terminal). The
-    pump's switches have their drains on the top plates, so forward charge flows while [vds]
-    is negative in both types.
+    Every source and drain junction is summed where it is forward biased: BSIM4's ibs and ibd
+    are positive for forward bias in both types. Reverse leakage is left out.
+
+    The pump's switches are its devices with a drain on a top plate. ngspice's BSIM4 gives [id]
+    as a magnitude, so the direction comes from [vds], which it signs by type (positive when an
+    NMOS drain or a PMOS source is the higher terminal). Forward charge flows from vin towards
+    vstore, so with the drain on the top plate it flows while [vds] is negative in both types.
     """
     saves, sums, names = [], [], []
-    found = False
+    switches = []
     for instance, cell in blocks:
-        dynamic = [d for d in mos_devices(read_cell(cell)) if d["gate"] == d["body"]]
+        devices = mos_devices(read_cell(cell), cell)
         for kind in "np":
-            members = [d for d in dynamic if d["type"] == kind]
+            members = [d for d in devices if d["type"] == kind]
             if not members:
                 continue
             vector = f"body_{instance}_{kind}"
@@ -114,30 +171,33 @@ def probe_lists(blocks, pump, read_cell):
             for device in members:
                 ibs, ibd = probe(instance, device, "ibs"), probe(instance, device, "ibd")
                 saves.append(f"save {ibs} {ibd}")
-                sums.append(f"let {vector} = {vector} + {ibs} + {ibd}")
-        if instance != pump:
-            continue
-        found = True
-        sums += ["let forward = 0 * time", "let reverse = 0 * time"]
-        for device in dynamic:
-            current, across = probe(instance, device, "id"), probe(instance, device, "vds")
-            saves.append(f"save {current} {across}")
-            sums.append(f"let forward = forward + ({across} lt 0) * abs({current})")
-            sums.append(f"let reverse = reverse + ({across} gt 0) * abs({current})")
-    if not found:
+                sums.append(f"let {vector} = {vector} + ({ibs} gt 0) * {ibs} + ({ibd} gt 0) * {ibd}")
+        if instance == pump:
+            switches = [d for d in devices if d["drain"].startswith(SWITCH_DRAIN)]
+            if not switches:
+                raise LossError(f"{cell} has no device with its drain on a top plate")
+    if not switches:
         raise LossError(f"the wiring places no block {pump}")
+    sums += ["let forward = 0 * time", "let reverse = 0 * time"]
+    for device in switches:
+        current, across = probe(pump, device, "id"), probe(pump, device, "vds")
+        saves.append(f"save {current} {across}")
+        sums.append(f"let forward = forward + ({across} lt 0) * abs({current})")
+        sums.append(f"let reverse = reverse + ({across} gt 0) * abs({current})")
     names += ["forward", "reverse"]
     sums.append(f"set loss_vectors = ( {' '.join(names)} )")
     return saves, sums
 
 
 def write_probes(wiring, pump, folder):
-    def read_cell(cell):
-        with open(os.path.join(CELLS, f"{cell}.sp")) as handle:
+    def read(path):
+        with open(path) as handle:
             return handle.read()
 
-    with open(wiring) as handle:
-        blocks = block_instances(handle.read())
+    def read_cell(cell):
+        return read(os.path.join(CELLS, f"{cell}.sp"))
+
+    blocks = block_instances(inline_includes(read(wiring), read))
     saves, sums = probe_lists(blocks, pump, read_cell)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "probes_save.sp"), "w") as handle:
@@ -165,6 +225,10 @@ def figures(w, stopped):
     def nano(value):
         return 1e9 * mean(value)
 
+    iin, pump_in, clock_in = mean(w["iin"]), mean(w["ipump"]), mean(w["iring"])
+    if abs(iin - pump_in - clock_in) > max(BRANCH_SHARE * abs(iin), BRANCH_FLOOR):
+        raise waves.WaveError(f"pump and clock path take {1e9 * (pump_in + clock_in):g} nA "
+                              f"of an input current of {1e9 * iin:g} nA")
     reverse = nano(w["reverse"])
     bodies = {name: nano(w[name]) for name in w if name.startswith("body_")}
     if not bodies:
@@ -173,18 +237,27 @@ def figures(w, stopped):
     gain = {"n": mean(w["bn"]), "p": mean(w["bp"])}
     bipolar = sum(density[name[-1]] * value for name, value in bodies.items())
     bipolar_max = sum(gain[name[-1]] * value for name, value in bodies.items())
+    boost = nano(w["iboost"])
     result = {
         "window_us": 1e6 * (span[1] - span[0]),
         "vin_mv": 1e3 * mean(w["vin"]),
         "vck_mv": 1e3 * mean(w["vck"]),
+        "vb_mv": 1e3 * mean(w["vb"]),
+        "s1_mv": 1e3 * mean(w["s1"]),
+        "warm_pct": 100 * mean((w["warm"] > 0.5 * w["vstore"]).astype(float)),
         "vstore_v": mean(w["vstore"]),
-        "iin_na": nano(w["iin"]),
-        "ring_na": nano(w["iring"] - w["ilogic"] - w["idrv"]),
+        "iin_na": 1e9 * iin,
+        "pump_in_na": 1e9 * pump_in,
+        "clock_in_na": 1e9 * clock_in,
+        "boost_na": boost,
+        "boost_input_na": STAGE1_FACTOR * boost,
+        "ring_na": nano(w["iring"] + w["iboost"] - w["idrv"] - w["ipre"] - w["ilogic"]),
         "logic_na": nano(w["ilogic"]),
+        "predrivers_na": nano(w["ipre"]),
         "drivers_na": nano(w["idrv"]),
-        "pump_in_na": nano(w["ipump"]),
         "out_na": nano(w["iout"]),
         "backflow_na": nano(np.maximum(-w["iout"], 0.0)),
+        "ring_store_na": nano(w["iringstore"]),
         "detector_na": nano(w["idet"]),
         "reverse_na": reverse,
         "bipolar_na": bipolar,
@@ -202,11 +275,13 @@ def figures(w, stopped):
         result["forward_na"] = forward
         if forward > 0:
             result["reversion_pct"] = 100 * reverse / forward
-        result["drivers_excess_na"] = result["drivers_na"] - STAGES * result["out_na"]
+        result["drivers_excess_na"] = result["drivers_na"] - STAGES * result["out_na"] - boost
+        if iin != 0:
+            result["boost_share_pct"] = 100 * STAGE1_FACTOR * boost / result["iin_na"]
         result["efficiency_pct"] = 100 * mean(w["vstore"] * w["iout"]) / mean(w["vin"] * w["iin"])
     else:
         before = (2 * span[0] - span[1], span[0])
-        result["iin_drift_pct"] = 100 * (1 - waves.mean(t, w["iin"], *before) / mean(w["iin"]))
+        result["iin_drift_pct"] = 100 * (1 - waves.mean(t, w["iin"], *before) / iin)
     return result
 
 

@@ -20,6 +20,11 @@ DRIFT_MV_PER_MS = 5.0
 
 VSTORE_FLOOR = 0.6
 
+# a regulation cycle of the control power starts where stop rises past STOP_HIGH of vstore,
+# having been below STOP_LOW since the last one
+STOP_LOW = 0.2
+STOP_HIGH = 0.8
+
 # first edge: a phase swinging between these shares of the settled vin
 EDGE_LOW = 0.1
 EDGE_HIGH = 0.9
@@ -39,6 +44,21 @@ def stop_rises(w):
     if "stop" not in w:
         return np.array([])
     return waves.crossings(w["time"], logic(w, "stop"), 0.0)
+
+
+def full_stop_rises(w):
+    """Rises of stop to a full level; a stop that hovers near half of vstore gives none."""
+    t = w["time"]
+    share = np.where(w["vstore"] > VSTORE_FLOOR, w["stop"] / np.maximum(w["vstore"], VSTORE_FLOOR), 0.0)
+    rises, armed = [], False
+    for index in range(1, len(t)):
+        if share[index] < STOP_LOW:
+            armed = True
+        elif armed and share[index - 1] < STOP_HIGH <= share[index]:
+            before, after = share[index - 1], share[index]
+            rises.append(t[index - 1] + (STOP_HIGH - before) * (t[index] - t[index - 1]) / (after - before))
+            armed = False
+    return np.array(rises)
 
 
 def settling_windows(w):
@@ -199,20 +219,38 @@ def handback(w):
 
 
 def ctrlpow(w):
-    """Means over whole regulation cycles, at least one; free-running clock cycles if none."""
-    stops = waves.crossings(w["time"], logic(w, "stop"), 0.0)
+    """Means over whole regulation cycles, at least one; free-running clock cycles if none.
+
+    A regulation cycle runs between full rises of stop, so that a stop hovering near half of
+    vstore, where it would cross a single level many times, gives no false short cycle.
+
+    ring7 takes power from vin, from s1 on its boost input and from vstore, and passes vck
+    and vb on to clkgen. Its net power leaves out clkgen's drivers on vck and vb and counts
+    clkgen's window logic on vlog apart."""
+    stops = full_stop_rises(w)
     if len(stops) >= 2:
         edges, count, kind = stops, min(len(stops) - 1, REGULATION_CYCLES), "regulation"
     else:
         edges, count, kind = clock_edges(w), CLOCK_CYCLES, "clock"
     window = waves.last_cycles(edges, count)
     t = w["time"]
-    p_ring = waves.mean(t, w["vin"] * w["iring"] - w["vck"] * w["idrv"], *window)
-    p_det = waves.mean(t, w["vstore"] * w["idet"], *window)
+
+    def nano(power):
+        return 1e9 * waves.mean(t, power, *window)
+
+    passed = w["vck"] * w["idrv"] + w["vb"] * (w["ipre"] + w["ilogic"])
+    p_boost = nano(w["s1"] * w["iboost"])
+    p_ring_store = nano(w["vstore"] * w["iringstore"])
+    p_ring = nano(w["vin"] * w["iring"] - passed) + p_boost + p_ring_store
+    p_logic = nano(w["vb"] * w["ilogic"])
+    p_det = nano(w["vstore"] * w["idet"])
     return {
-        "p_ctrl_nw": 1e9 * (p_ring + p_det),
-        "p_ring_nw": 1e9 * p_ring,
-        "p_det_nw": 1e9 * p_det,
+        "p_ctrl_nw": p_ring + p_logic + p_det,
+        "p_ring_nw": p_ring,
+        "p_ring_boost_nw": p_boost,
+        "p_ring_store_nw": p_ring_store,
+        "p_logic_nw": p_logic,
+        "p_det_nw": p_det,
         "regulating": int(kind == "regulation"),
     }
 

@@ -325,15 +325,53 @@ def test_command_line_fails_on_missing_column(tmp_path):
     assert run.stdout == ""
 
 
+def control_columns(t, burst, vstore, stop):
+    def during(value):
+        return np.where(burst, value, 0.0)
+
+    return clocked(t, vstore, stop=stop, vin=np.full_like(t, 0.35), iring=during(100e-9),
+                   s1=np.full_like(t, 0.65), iboost=during(30e-9), iringstore=np.full_like(t, 1e-9),
+                   vck=np.full_like(t, 0.34), idrv=during(60e-9), vb=np.full_like(t, 0.6),
+                   ipre=during(20e-9), ilogic=during(5e-9), idet=np.full_like(t, 2e-9))
+
+
 def test_ctrlpow_over_one_regulation_cycle(tmp_path):
     t = np.linspace(0, 30e-6, 30001)
     saw = 1.45 + 0.1 * ((t % 10e-6) / 10e-6)
     stop = np.where((t % 10e-6) > 8e-6, saw, 0.0)
-    burst = (t % 10e-6) < 2e-6
-    columns = clocked(t, saw, stop=stop, vin=np.full_like(t, 0.35),
-                      iring=np.where(burst, 100e-9, 0.0), vck=np.full_like(t, 0.35),
-                      idrv=np.zeros_like(t), idet=np.full_like(t, 2e-9))
+    columns = control_columns(t, (t % 10e-6) < 2e-6, saw, stop)
     figures = whole.ctrlpow(waves.read(write(tmp_path / "w.txt", columns)))
     assert figures["regulating"] == 1
-    assert figures["p_ring_nw"] == pytest.approx(7.0, rel=2e-3)
+    assert figures["p_ring_boost_nw"] == pytest.approx(3.9, rel=2e-3)
+    assert figures["p_ring_store_nw"] == pytest.approx(1.5, rel=2e-3)
+    assert figures["p_ring_nw"] == pytest.approx(7.0 - 4.08 - 3.0 + 3.9 + 1.5, rel=2e-3)
+    assert figures["p_logic_nw"] == pytest.approx(0.6, rel=2e-3)
     assert figures["p_det_nw"] == pytest.approx(3.0, rel=2e-3)
+    assert figures["p_ctrl_nw"] == pytest.approx(5.32 + 0.6 + 3.0, rel=2e-3)
+
+
+def test_ctrlpow_a_hovering_stop_is_no_regulation_cycle(tmp_path):
+    t = np.linspace(0, 30e-6, 30001)
+    saw = 1.45 + 0.1 * ((t % 10e-6) / 10e-6)
+    hover = (t > 23e-6) & (t < 25e-6)
+    chatter = 0.5 + 0.1 * np.sign(np.sin(2 * np.pi * t / 0.2e-6))
+    stop = np.where((t % 10e-6) > 8e-6, saw, np.where(hover, chatter * saw, 0.0))
+    columns = control_columns(t, (t % 10e-6) < 2e-6, saw, stop)
+    columns["iringstore"] = np.where(hover, 51e-9, 1e-9)
+    figures = whole.ctrlpow(waves.read(write(tmp_path / "w.txt", columns)))
+    assert figures["regulating"] == 1
+    assert figures["p_ring_store_nw"] == pytest.approx(1.5 + 50 * 1.49 * 0.2, rel=2e-3)
+    assert figures["p_det_nw"] == pytest.approx(3.0, rel=2e-3)
+
+
+def test_ctrlpow_free_running_and_missing_branch(tmp_path):
+    t = np.linspace(0, 40e-6, 40001)
+    columns = control_columns(t, np.ones_like(t, dtype=bool), np.full_like(t, 1.2), np.zeros_like(t))
+    figures = whole.ctrlpow(waves.read(write(tmp_path / "w.txt", columns)))
+    assert figures["regulating"] == 0
+    assert figures["p_ring_nw"] == pytest.approx(35 - 20.4 - 15 + 19.5 + 1.2, rel=2e-3)
+    assert figures["p_logic_nw"] == pytest.approx(3.0, rel=2e-3)
+    del columns["iboost"]
+    path = write(tmp_path / "short.txt", columns)
+    run = subprocess.run([sys.executable, SCRIPT, "ctrlpow", str(path)], capture_output=True, text=True)
+    assert run.returncode != 0 and run.stdout == ""
