@@ -3,31 +3,38 @@
 cspump lifts a thermoelectric harvester's rectified 0.30 to 0.38 V onto a storage node and asserts
 v_ok for the main boost converter of the SKY130 battery-less sensor-radio SoC once the node passes
 1.20 V. It stops when the boost converter raises pwr_off. The pump is a four-stage cascade of
-cross-coupled voltage doublers with precharge diodes, clocked by a seven-stage ring oscillator that
-runs from the input itself, and regulated by pulse skipping: a MOS-only detector supplied from the
-storage node holds the ring (stop) above about 1.45 V. Every block is hand-written SPICE on the
+cross-coupled voltage doublers with precharge diodes, clocked by seven-stage ring oscillators that
+run from the input and, once the store is up, from the pump's own first stage, and regulated by pulse
+skipping: a MOS-only detector supplied from the storage node stops the clock above about 1.45 V. Every block is hand-written SPICE on the
 SKY130 transistors and MIM capacitors, and the storage capacitor lies outside the macro.
 
 ```
  vin ─┬──────────── ccvd_pump (4 doublers, 4 precharge diodes, output blocker) ──┬── vstore
       │                        ▲ ph1   ▲ ph2                    ▲ pwr_off          │
-      ├─ ring7 (header, ring) ─ck─ clkgen (non-overlap, drivers)                    │
+      ├─ ring7 (header, rings, vb) ─ clkgen (windows, drivers)                      │
       │    ▲ pwr_off   ▲ stop                                                      │
       │                └──────────── vdet (reference, divider, two trips) ─────────┴── v_ok
       │                                      ▲ trim[2:0]   ▲ pwr_off
  vss ─┴
 ```
 
-This is a first cut: the whole circuit works from 0 V at the typical corner, and every transistor
-row of the specification has its bench. Several rows are not met yet at the slow and fast corners;
-they stand in signoff/pending with their figures.
+This is the second cut. The clock path was rebuilt for the slow and fast corners (a cold ring on the
+input, a current-starved warm ring on the boosted first stage, one ring stage of dead time, the
+clock rails cut while stopped), the detector was rebuilt for a fast falling path and defined outputs
+at low supply, and the pump core is drawn in Magic and simulated extracted. Rows that are not met
+stand in signoff/pending with their figures and the attempts recorded in doc/failures.rst.
+
+![ccvd_pump layout](doc/ccvd_pump_layout.png)
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with junction areas and estimated wire
-loads); nothing is drawn or extracted yet, and the model is not built. Status "met" or "missed" is
+Every row whose bench includes the pump simulates the extracted ccvd_pump with the schematics of
+the other blocks (transistor netlists with junction areas and estimated wire loads); the detector's
+own benches simulate its schematic alone. The Netlist column says which. signoff's Status column
+reads "on the schematic" wherever any block of the run is a schematic. Status "met" or "missed" is
 against the specification's limit, or the project's own row where the row is not in the
 specification. Every row that is missed or not measured stands in signoff/pending with its reason.
+The model, the sequencer and its flow are not built yet.
 
 <!-- results: written by scripts/results_table.py -->
 
@@ -89,8 +96,12 @@ the pending list.
 | Command | What it does |
 |---|---|
 | `make sim` | the main job: a cold start from 0 V at 0.30 V input, typical corner (wakeup bench) |
-| `make test` | the unit tests of the scripts, then `signoff run signoff/cspump.toml` |
-| `make BENCH CORNER=slow` | one bench at one corner while designing (settle, effic, start, offleak, ctrlpow, wakeup, ring, pump, detector, ramp, rampslow, detstep) |
+| `make test` | the unit tests of the scripts, the pump core's layout, then `signoff run` on signoff/ccvd_pump.toml and signoff/cspump.toml |
+| `make BENCH CORNER=slow` | one bench at one corner while designing (settle, effic, effload, start, offleak, ctrlpow, handback, stress, wakeup, ring, pump, detector, ramp, rampslow, detstep, fall) |
+| `make layout` | draws ccvd_pump with layout/ccvd_pump.tcl into build/layout |
+| `make layout-png` | redraws doc/ccvd_pump_layout.png from that layout |
+| `make loss` | the loss budget of doc/design.rst (outside sign-off) |
+| `make crossings` | each block's shortest bench at the crossed corners of signoff/crossings.toml (outside sign-off) |
 | `make devices-table` | rewrites doc/devices.rst from the devices bench |
 
 `.ci/run` installs what CI needs into a virtual environment and calls `make test`. The whole run took about 22 minutes on 8 cores, most of it the slow-corner settle and effic runs; bench times are in the table of benches below.
@@ -112,19 +123,18 @@ Code 4 (trim2 high) is the untrimmed centre code; trips rise with the code, abou
 
 | Block | File | Contents |
 |---|---|---|
-| ring7 | cells/ring7.sp | power-off and stop headers, pwr_off pull-down, stop buffer on vstore, boosted rail vb (s1 headers, boost comparison, selector), limiter bias, seven-stage starved ring, dead-time delay |
-| clkgen | cells/clkgen.sp | NOR windows for the phases and the boosted clocks, phase drivers (pmos on vck, gates on vb), k-clock drivers |
-| ccvd_pump | cells/ccvd_pump.sp | four CCVD stages with 51 pF MIM flying capacitors, precharge diodes, output blocker and its gate control |
-| vdet | cells/vdet.sp | native-device reference, ratioed divider of dynamic-threshold units, v_ok and stop comparators with hysteresis, trim, pwr_off hold |
+| ring7 | cells/ring7.sp | power-off header, pwr_off pull-down, stop buffer on vstore, boosted rail vb (first-stage switch, warm comparator, selector, stop switch), cold ring on vck, poly-biased starved warm ring on vb, tap select |
+| clkgen | cells/clkgen.sp | NOR windows for the phases and the boosted clocks from four ring taps, phase drivers (PMOS source on vck, gates on vb), k-clock drivers |
+| ccvd_pump | cells/ccvd_pump.sp | four CCVD stages with 50 pF MIM flying capacitors and bootstrapped switches, precharge diodes, output blocker with its catch-up comparator |
+| vdet | cells/vdet.sp | native-device reference, beta-multiplier bias, ratioed divider of dynamic-threshold units, v_ok and stop comparators with hysteresis, trim, start-up hold, pwr_off hold |
 | cspump | cells/cspump.sp | wiring of the four blocks |
 
 The device table (doc/devices.rst) decided the device choices. In this PDK the short nfet_01v8_lvt
 is the weak device at 0.30 V (0.0094 nA per square at ss 0 C, against 4.85 for pfet_01v8_lvt at
 L 0.35), and a plain L 0.35 PMOS leaks more when off at ff 70 C than it drives on at ss 0 C. The
-switches, drivers and logic therefore use dynamic-threshold devices (body on gate, in a well of its
-own): NMOS in isolated p-wells over deep n-well, and PMOS in the pump and the ring. The pump's CCVD
-PMOS are dynamic-threshold at L 0.5, in place of a boosted gate swing. No forward
-body bias from a separate supply is used.
+second cut therefore drives the switches' and the final drivers' gates from the boosted rail vb
+rather than forward-biasing bodies, and every body sits on its own rail. The pump's NMOS pairs sit in
+isolated p-wells over a deep n-well per stage.
 
 ## Benches
 
@@ -156,8 +166,9 @@ and also prints the time to 90% of the source step (first_edge_step_us) where it
 
 | Document | Contents |
 |---|---|
+| doc/design.rst | how the design works, the loss budget, the clock path, the detector and the crossings |
 | doc/devices.rst | device table, generated by scripts/device_table.py |
-| doc/design_review.rst | the plan's review findings, their fixes and the runs that cover them |
+| doc/design_review.rst | the review findings of the plan and of the first cut, their fixes and the runs that cover them |
 | doc/failures.rst | design failures met so far, with cause and fix |
 | signoff/pending | every row, part and fault not met or not built, with its reason |
 
