@@ -235,16 +235,27 @@ deck that includes ring7 must set it from the simulation temperature before its 
 Figures
 ~~~~~~~
 
-The ring bench (benches/ring.sp) drives the real pump with the store held at 1.4 V (1.45 V while
-stopped) and the stages preset to their share of it, steps vin from 0 behind 10 kΩ, measures four
-periods, holds the ring for ten periods to measure leakage, stops for at least 300 us and restarts.
-Leakage is the input current while a 0.2 uA sink holds one ring node low, with the rails powered and
-the clock not switching.
+The ring bench (benches/ring.sp) connects ring7, clkgen and the pump as in the top cell. vin steps
+from 0 behind 10 kΩ, stop is driven from the vstore domain through 10 kΩ, and the store is held at
+1.4 V through 1 kΩ (1.45 V while stopped). The stages, vb and the boost reservoir are preset to their
+share of the store and the run starts with uic (doc/failures.rst). After 12 period guesses of
+settling the ring runs until ph1 has risen sixteen times. A 50 nA sink on the warm ring's last stage
+then holds the ring for ten periods with the rails powered, and stop is raised for 300 us or thirty
+periods, whichever is longer, before a restart. scripts/ring.py takes the figures from the waves.
 
-All figures below are from the schematic, made by
-``signoff sim signoff/cspump.toml ring --corner slow,tt,fast -j 3 --samples 0``. The slow column is
-ss 0 C at 0.30 V, typical is tt 27 C at 0.35 V, and fast is ff 70 C at 0.38 V unless a row names
-another input. Shares are of the half period. No mismatch samples were run.
+The running figures come from the last eight periods before the hold. Dead time is taken from a
+phase's fall through half of vck to the other phase's nearest rise. A phase edge runs from the 10%
+crossing to the first 90% crossing after it (rising) or from the last 90% crossing to the 10%
+crossing (falling), so a phase that sags while high keeps its edges. The chain delay runs from the
+tap edge that opens or closes a window (n0 and n1 against half of vb) to the phase's half level. The
+k nesting margin is the least of: k on (10% of vb) and kb low (90%) after the phase has risen
+through 90% of vck and after the other phase has fallen through 10%, and k off and kb high before
+the phase first falls through 90%. It is given over the longest edge. p_logic_nw is ring7's net
+power (its inputs less what it hands to clkgen on vck and vb) plus clkgen's logic supply.
+
+All figures below are from ``signoff sim signoff/cspump.toml ring --corner C --samples 0`` with the
+pump from its layout. Slow is ss 0 C at 0.30 V, typical tt 27 C at 0.35 V, and fast ff 70 C at 0.38 V
+unless the row names another input. Shares are of the half period.
 
 .. list-table::
    :header-rows: 1
@@ -255,75 +266,80 @@ another input. Shares are of the half period. No mismatch samples were run.
      - Fast
      - Limit
    * - Ring frequency (kHz)
-     - 27.2
-     - 138.9
-     - 326.3 (279.3 at 0.30 V)
+     - 10.2 (17.0 at 0.35 V)
+     - 31.4
+     - 33.5
      - at least 25 at slow, at most 10000 at fast
    * - Dead time, least and greatest (%)
-     - 16.1, 16.9
-     - 7.4, 9.4
-     - 2.1, 4.0 (5.2, 5.3 at 0.30 V)
+     - 14.8, 23.1
+     - 9.4, 24.4
+     - 0.05, 33.8
      - 5 to 15
    * - Phase edge, 10 to 90% (%)
-     - 18.8
-     - 2.5
-     - 3.0
+     - 40.8
+     - 1.7
+     - 1.0 (1.2 at 0.30 V)
      - at most 5 at slow
+   * - Lowest phase level while high (% of vck)
+     - 87.9
+     - 84.4
+     - 80.1
+     -
    * - Chain delay (%)
-     - 13.1
-     - 3.8
-     - 4.8
+     - 14.4
+     - 1.3
+     - 0.6 (0.9 at 0.30 V)
      - at most 5 at slow
    * - Least k margin over the longest phase edge
-     - -0.07
-     - 6.3
-     - 1.16 (-0.03 at 0.30 V)
+     - -0.93
+     - -21.3
+     - -56.8
      - at least 1
    * - Header drop, vin to vck (mV)
-     - 7.0
-     - 2.8
-     - 0.8
+     - 0.90
+     - 0.34
+     - 0.15
      - at most 3 at slow
    * - Mean vb while running (V)
-     - 0.50
-     - 0.57
-     - 0.54
+     - 0.45
+     - 0.58
+     - 0.58
      -
    * - Input current running into 1.4 V (uA)
-     - 0.11
-     - 1.81
-     - 3.64 (1.27 at 0.30 V)
-     - at most 2.5 at fast, 0.30 V
+     - 0.037
+     - 0.56
+     - 1.36 (0.33 at 0.30 V)
+     -
    * - Input current with the ring held (uA)
-     - 0.008
-     - 1.64
-     - 3.59 (1.83 at 0.30 V)
+     - 0.002
+     - 0.005
+     - 0.061 (0.047 at 0.30 V)
      - at most 0.3 at fast, 0.30 V
-   * - Ring, bias and logic power from vb (nW)
-     - 2.8
-     - 19.8
-     - 137
+   * - ring7 and logic power (nW)
+     - 2.3
+     - 13.5
+     - 43.7
      - at most 8 at typical
    * - Input current while stopped (nA)
-     - 0.010
-     - 0.089
-     - 0.16 (0.11 at 0.35 V)
+     - 0.58
+     - 4.4
+     - 5.5 (4.2 at 0.35 V)
      - at most 5 at fast, 0.35 V
    * - Current from vstore at 1.45 V while stopped (nA)
-     - 0.02 (0.26 at 70 C, 0.35 V)
-     - 0.23
-     - 5.3 (4.58 at 0.35 V)
+     - 0.04 (0.59 at 70 C, 0.35 V)
+     - 0.51
+     - 8.5 (6.8 at 0.35 V)
      - at most 2 at 70 C
    * - Restart to the first full phase edge (us)
-     - 68.8 (23.4 at 0.35 V, not boosted)
-     - 2.6
-     - 0.67
-     - at most 130 at slow, 0.35 V
+     - 11.5
+     - 2.3
+     - 4.3
+     -
 
-At ss 0 C and 0.35 V, started from the preset cascade, vb stayed at vck (0.346 V) and the ring ran at
-8.2 kHz with overlapping phases, so every timing figure of that run is void. With the ring held, s1 is
-no longer pumped, vb sinks towards vck and the final pmos leak, which is most of the held-ring current
-at tt and ff.
+At ss 0 C and 0.35 V, ph1 rose to only 54% of vck (0.19 of 0.35 V) while ph2 swung fully, so the
+edge, chain and nesting figures of that run are missing and its greatest dead time (84%) is void.
+The burst current and the restart are judged on the whole-circuit benches (settle and effic); the
+ring bench prints them for comparison.
 
 Limits and open items
 ~~~~~~~~~~~~~~~~~~~~~
@@ -331,5 +347,10 @@ Limits and open items
 A start from a discharged store does not work. While vb equals vck the final pmos of each phase has
 its gate at its source, and at tt and ff 70 C it leaks more than the final nmos can pull down; the
 pump's switches, kicked by only about 0.25 V, do not lift s1 far enough to boost vb either. The
-bench therefore starts from the preset cascade, and its first-edge figure (first_edge_preset_us) is
-not the cold-start figure of the start bench. doc/failures.rst records the attempts.
+ring bench therefore starts from the preset cascade. doc/failures.rst records the attempts.
+
+With the store high and s1 near 0 V, warm takes vb from s1 and the cold ring is cut, so the clock
+cannot start (0.05 V on s1 and vb at ff 70 C and 0.38 V). The dead times follow the warm ring's
+unequal rising and falling stage delays, and the phases sag by 12 to 28% of vck while the switches
+conduct, so the dead-time maximum, the k nesting and, at the slow corner, the ring frequency and the
+phase edge are missed (doc/failures.rst).

@@ -425,3 +425,67 @@ cut's detector) keeps the 25 nA load on. Three attempts are recorded above (vb f
 W 20 drivers, vb from s2, vb from s1 with a reservoir and W 240 and W 40 drivers). Not fixed: the
 pump's switches need a boosted clock near 0.6 V at ss 0 C, which no node of this cascade gives under
 the clock path's own load.
+
+Clock path on the ring bench
+----------------------------
+
+The entries below come from the ring bench (benches/ring.sp) on the second cut of the clock path,
+with the pump from its extracted layout, run at every corner with the rows' own inputs.
+
+Stage presets lost in the operating point
+-----------------------------------------
+
+With the stages preset by .ic, the operating point failed (gmin and source stepping) and the
+transient fallback started s1 at -0.28 V at ff 70 C and 0.38 V. warm was high with the store at 1.4
+V, so vb was taken from s1, and the warm ring never started: s1 and vb stayed between 0.03 and 0.10 V
+for 300 us, ph1 rested at vck. The bench now starts with uic and presets vb, its switch nodes and the
+boost reservoir with s1. The same state can be reached by the circuit itself (see below).
+
+A low first stage under a full store locks the clock
+----------------------------------------------------
+
+In ring7, warm depends only on vstore against s1, so with the store at 1.4 V and s1 near 0 V vb is
+taken from s1, the cold ring is cut, and nothing lifts s1 above what its precharge diode gives
+(0.05 V at ff 70 C and 0.38 V input). The clock then never starts. The ring bench avoids the state by
+its preset. Not fixed: ring7 needs a path that runs the cold ring, or keeps vb on vck, while s1 is
+below vck.
+
+Uneven dead time from the warm ring's edges
+-------------------------------------------
+
+The clock generator makes each dead time from one ring stage, 14.3% of the half period if the stages
+are equal. The warm ring's rising stage delay is about 2.3 times its falling one (3.6 and 1.6 us at tt,
+0.35 V), so the dead time after ph1 falls is about two stages and the one after ph2 falls is well
+under one. The least and greatest dead times were 9.4 and 24.4% at tt, 14.8 and 23.1% at ss 0 C and
+0.30 V, and 0.05 and 33.8% at ff 70 C and 0.38 V. Not fixed: the starved pmos and nmos currents of
+the warm ring must match over the corners, or the windows must be taken from like edges of the taps.
+
+Phases sag while the switches conduct
+-------------------------------------
+
+When k1 or k2 opens the switches, the transfer current pulls the phase from vck down to 72 to 88% of
+it for about 2 us (84% at tt), so the phase's first fall through 90% comes well before its boosted
+clock ends. The k nesting margin over the longest edge was -21 at tt, -0.93 at ss 0 C and 0.30 V, and
+-57 at ff 70 C and 0.38 V. Not fixed: the W 20 final pmos and the vck decoupling do not hold the
+phase against the transfer current.
+
+Slow rising phase edges and a slow ring at ss 0 C
+-------------------------------------------------
+
+At ss 0 C and 0.30 V the ring ran at 10.2 kHz (25 kHz needed), and ph2 rose from 10 to 90% in
+19.9 us, 41% of the half period. The final pmos has only vck (0.30 V) of gate drive, because the
+boost lifts the off gate only. The chain delay to the phase's half level was 14.4%. Not fixed.
+
+Ring and logic power at typical
+-------------------------------
+
+ring7's net power and the logic's share of vb came to 13.5 nW at tt and 0.35 V (8.6 and 5.0 nW),
+against 8 nW, with the ring at 31.4 kHz. At ff 70 C and 0.38 V they were 43.7 nW. Not fixed.
+
+Stopped input current still falling at 27 C
+-------------------------------------------
+
+When stop cuts vb, vb decays through leakage alone, slowly at 27 C (0.15 V after 1 ms at tt), and
+the final drivers' gates sit at a fraction of it, so the input current was still falling at the
+end of the stop (57 nA after 0.2 ms, 4.1 nA after 0.96 ms at tt, 0.35 V). At 70 C vb fell to a few
+millivolts and the current settled near 1.8 nA at tt.

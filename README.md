@@ -144,7 +144,7 @@ pump does not skip (scripts/whole.py).
 | offleak | benches/offleak.sp | input current and v_ok with pwr_off high and vstore held at 1.2 V | 2 s |
 | ctrlpow | benches/ctrlpow.sp | ring, non-overlap logic and detector power at 0.35 V with no load | 202 s (tt) |
 | wakeup | benches/wakeup.sp | cold start from 0 V at 0.30 V input | 317 s (tt) |
-| ring | benches/ring.sp | ring frequency, dead time, header drop, stop test, on the real pump | 28 s (fast, 0.38 V) |
+| ring | benches/ring.sp | ring frequency, dead time, phase edges, chain delay, k nesting, header drop, held-ring, stopped and restart figures on the real pump (scripts/ring.py) | 297 s (slow, 0.30 V) |
 | pump | benches/pump.sp | the pump alone on ideal phases: output, efficiency, power-off and idle leakage | not in CI (no row) |
 | detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the ripple of 0.30 and 0.38 V input | 112 s a sample, 30 samples |
 | ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop delay | 2 s (detstep not run, see pending) |
