@@ -338,6 +338,8 @@ unless the row names another input. Shares are of the half period.
 
 At ss 0 C and 0.35 V, ph1 rose to only 54% of vck (0.19 of 0.35 V) while ph2 swung fully, so the
 edge, chain and nesting figures of that run are missing and its greatest dead time (84%) is void.
+Ten mismatch samples at typical (``--samples 10``, fixed seed) gave least dead times of 5.8 to 14.3%
+and greatest of 17.3 to 31.6%, with the ring at 22.6 to 45.2 kHz. No sample overlapped its phases.
 The burst current and the restart are judged on the whole-circuit benches (settle and effic); the
 ring bench prints them for comparison.
 

@@ -457,7 +457,8 @@ The clock generator makes each dead time from one ring stage, 14.3% of the half 
 are equal. The warm ring's rising stage delay is about 2.3 times its falling one (3.6 and 1.6 us at tt,
 0.35 V), so the dead time after ph1 falls is about two stages and the one after ph2 falls is well
 under one. The least and greatest dead times were 9.4 and 24.4% at tt, 14.8 and 23.1% at ss 0 C and
-0.30 V, and 0.05 and 33.8% at ff 70 C and 0.38 V. Not fixed: the starved pmos and nmos currents of
+0.30 V, and 0.05 and 33.8% at ff 70 C and 0.38 V. Over ten mismatch samples at tt the greatest
+ran from 17.3 to 31.6%. Not fixed: the starved pmos and nmos currents of
 the warm ring must match over the corners, or the windows must be taken from like edges of the taps.
 
 Phases sag while the switches conduct
@@ -489,3 +490,20 @@ When stop cuts vb, vb decays through leakage alone, slowly at 27 C (0.15 V after
 the final drivers' gates sit at a fraction of it, so the input current was still falling at the
 end of the stop (57 nA after 0.2 ms, 4.1 nA after 0.96 ms at tt, 0.35 V). At 70 C vb fell to a few
 millivolts and the current settled near 1.8 nA at tt.
+
+ph1 short of its swing at ss 0 C and 0.35 V
+-------------------------------------------
+
+At ss 0 C and 0.35 V, ph1 rose to only 0.19 V (54% of vck) while ph2 swung fully, the ring ran at
+17.0 kHz, and the greatest dead time read 84%. At 0.30 and 0.38 V both phases swung fully. Not traced:
+the bench does not save the final drivers' gates.
+
+Phase sag read as a slow edge
+-----------------------------
+
+The first version of scripts/ring.py took a rising edge from each 90% crossing back to the last 10%
+crossing, so a phase that sagged below 90% and recovered gave a 6.4 us "edge" (42% at tt, 0.38 V). A
+rising edge now ends at the first 90% crossing after its 10% crossing and a falling edge starts at the
+last 90% crossing before it, and the sag is printed apart (phase_sag_pct). The chain delay likewise
+paired each tap edge with the next phase edge and failed where the chain was faster than the wave's
+time step; it now takes the nearest one.
