@@ -495,8 +495,10 @@ ph1 short of its swing at ss 0 C and 0.35 V
 -------------------------------------------
 
 At ss 0 C and 0.35 V, ph1 rose to only 0.19 V (54% of vck) while ph2 swung fully, the ring ran at
-17.0 kHz, and the greatest dead time read 84%. At 0.30 and 0.38 V both phases swung fully. Not traced:
-the bench does not save the final drivers' gates.
+17.0 kHz, and the greatest dead time read 84%. At 0.30 and 0.38 V both phases swung fully. A scratch
+copy of the deck that saved clkgen's nodes showed gate1 low for the whole window (about 29 us) and ph1
+crossing half of vck only near its end, while the same driver lifted ph2 fully, so the load on ph1's
+plates differs from ph2's at this corner. Not traced further.
 
 Phase sag read as a slow edge
 -----------------------------
