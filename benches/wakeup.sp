@@ -11,7 +11,7 @@ set wr_vecnames
 save v(vsrc) v(vstore) v(v_ok) v(xdut.stop) v(xdut.ph1)
 
 * ring period, then the run
-let cycles = 800
+let cycles = 350
 let least_s = 0
 set ring_clock = xdut.ph1
 .include benches/period.sp

@@ -97,9 +97,12 @@ xcc6 c6 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * The reference current is vb less one gate voltage across the poly resistor, and
 * its spread over the corners is what sets the warm ring's.
 xrb vb nbias vss sky130_fd_pr__res_xhigh_po w=0.35 l={6000*xhigh_scale}
-xbd nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbm pb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbp pb pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the diodes are six units of the starving devices' size, so that both mirrors give
+* exactly a sixth whatever the threshold does with length, and the rising and falling
+* stage delays match
+xbd nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
+xbm pb nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
+xbp pb pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6
 
 * warm ring: seven current-starved inverters on vb
 * The starving devices carry a sixth of the reference. The pmos are long, so that

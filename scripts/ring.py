@@ -1,6 +1,9 @@
 """Figures of the ring bench (benches/ring.sp) from the waves that it writes.
 
-usage: ring.py [WAVES]   (WAVES defaults to $SIGNOFF_DIR/waves.txt)
+usage: ring.py [running] [WAVES]   (WAVES defaults to $SIGNOFF_DIR/waves.txt)
+
+With running, the waves are those of benches/ringrun.sp, which stops after the settling run,
+and only the running figures are taken, from the last periods of the run.
 
 A figure is printed only when every crossing and window that it needs was found. Otherwise
 its name and the reason go to stderr, and its row fails for want of it.
@@ -305,12 +308,24 @@ def figures(w):
     return found
 
 
+def running_only(w):
+    missing = [name for name in COLUMNS if name not in w]
+    if missing:
+        raise waves.WaveError(f"no column {', '.join(missing)}")
+    end = float(w["time"][-1])
+    return running(w, (end, end))
+
+
 def main(argv):
-    if len(argv) > 2:
-        sys.exit("usage: ring.py [WAVES]")
-    path = argv[1] if len(argv) == 2 else os.path.join(os.environ["SIGNOFF_DIR"], "waves.txt")
+    args = argv[1:]
+    measure = figures
+    if args and args[0] == "running":
+        measure, args = running_only, args[1:]
+    if len(args) > 1:
+        sys.exit("usage: ring.py [running] [WAVES]")
+    path = args[0] if args else os.path.join(os.environ["SIGNOFF_DIR"], "waves.txt")
     try:
-        found = figures(waves.read(path))
+        found = measure(waves.read(path))
     except waves.WaveError as error:
         sys.exit(f"ring.py: {error}")
     for name, value in found.items():

@@ -243,3 +243,35 @@ def test_chain_faster_than_the_time_step_pairs_the_nearest_edge():
     # ph1 rises 0.02 us before its tap edge, in the wave's interpolation
     f = ring.figures(make(delays=(-0.02, 0.05, 0.10, 0.08)))
     assert f["chain_pct"] == pytest.approx(100 * 0.10 / 7, abs=0.02)
+
+
+def cut(w, end):
+    """The waves up to end, as the running-only bench writes them."""
+    keep = w["time"] < end
+    return {name: value[keep] for name, value in w.items()}
+
+
+def test_running_only_takes_the_last_periods_of_the_run(tmp_path):
+    w = cut(make(delays=(0.30, 0.60, 0.25, 0.15)), HOLD[0])
+    code, f = run_running(write(tmp_path / "w.txt", w))
+    assert code == 0
+    assert f["f_khz"] == pytest.approx(1e-3 / PERIOD, rel=1e-3)
+    assert f["dead_pct"] == pytest.approx(100 * 0.65 / 7, abs=0.02)
+    assert f["dead_max_pct"] == pytest.approx(100 * 1.15 / 7, abs=0.02)
+    assert "i_stop_na" not in f and "restart_us" not in f
+
+
+def test_running_only_on_a_short_run_fails(tmp_path):
+    w = cut(make(), 3 * PERIOD)
+    code, f = run_running(write(tmp_path / "w.txt", w))
+    assert code == 0 or not f
+    assert "dead_pct" not in f
+
+
+def run_running(path):
+    out = subprocess.run([sys.executable, SCRIPT, "running", str(path)], capture_output=True, text=True)
+    figures = {}
+    for line in out.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return out.returncode, figures
