@@ -559,3 +559,42 @@ rising edge now ends at the first 90% crossing after its 10% crossing and a fall
 last 90% crossing before it, and the sag is printed apart (phase_sag_pct). The chain delay likewise
 paired each tap edge with the next phase edge and failed where the chain was faster than the wave's
 time step; it now takes the nearest one.
+
+Integration of the second cut
+-----------------------------
+
+The entries below were met while the blocks of the second cut were brought together and the whole
+sign-off run was set up.
+
+Wakeup past the bench's time-out
+--------------------------------
+
+The wakeup bench ran 800 periods of the ring as it measures it at the start, which is the cold ring's
+34.5 us at tt and 0.30 V, so 27.6 ms of simulated time. signoff stopped it after 30 minutes with no
+figure. A scratch run of the same deck to 6 ms (vstore 1.02 V at 5.75 ms, the warm ring taking over at
+2.75 ms and vstore 0.53 V) showed the store in regulation well before 12 ms, so the bench now runs 350
+periods. effic likewise runs 120 periods and at least 3 ms, in place of 200 periods and 4 ms, which
+still leaves several whole regulation cycles at every corner.
+
+Ring bench too long for mismatch samples
+----------------------------------------
+
+The ring bench settles, runs, holds the ring, stops for at least 300 us and restarts, about five
+minutes of CPU a run. Ten mismatch samples of the dead time would have cost fifty. The running part
+is now benches/ring_circuit.sp and benches/ring_start.sp, shared by benches/ring.sp and
+benches/ringrun.sp, which stops after the settling run, and scripts/ring.py takes the running
+figures alone from the latter (ring.py running).
+
+Rising and falling warm-ring stages unequal
+-------------------------------------------
+
+The warm ring's rising stage delay was about 2.3 times its falling one at tt (3.6 against 1.6 us), so
+one dead time was about two stages and the other less than one: 9.4 and 24.4% of the half period at
+tt, 0.05 and 33.8% at ff 70 C. The starving devices are L 6, and their mirrors' diodes were L 1, so
+the threshold's dependence on length set each mirror's ratio, differently for the NMOS and the PMOS.
+The diodes are now six parallel units of the starving devices' own size. At tt the dead times became
+16.3 and 18.5% (ring bench, tt, 0.35 V), against 5 to 15%. The rest is the driver chain's rising
+delay against its falling one, and one ring stage is 14.3% of the half period, so the window leaves
+no margin for it. This is the third recorded attempt on the dead-time maximum, after the two starved
+dead-time stages of the first second-cut version (16.9% at slow) and the matched NOR windows (33.8%
+at fast).
