@@ -10,7 +10,7 @@ AT_effic := vdd=0.35
 AT_offleak := vdd=0.35
 AT_ctrlpow := vdd=0.35
 
-BENCHES := settle effic start offleak ctrlpow wakeup detector ramp rampslow detstep ring pump devices
+BENCHES := settle effic start offleak ctrlpow wakeup detector detector_rate ramp rampslow detstep fall ring pump devices
 
 .PHONY: sim test pytest signoff devices-table loss $(BENCHES)
 

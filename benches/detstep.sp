@@ -1,5 +1,8 @@
 * vdet: start-up after a supply step, no false assertion, stop delay
 
+* the trapezoidal rule rings on the detector's small logic nodes (doc/failures.rst)
+.option method=gear
+
 * step to 1.30 V
 vup1 sup1 0 pwl(0 0 10u 0 11u 1.30)
 rup1 sup1 vs1 1k
@@ -56,31 +59,27 @@ rt60 t60 0 100k
 rpo6 po po6 10k
 xhigh vs6 0 t62 t61 t60 po6 ok6 st6 vdet
 
-* next-stage gates and wiring
-cok1 ok1 0 20f
-cst1 st1 0 5f
-cok2 ok2 0 20f
-cst2 st2 0 5f
-cok3 ok3 0 20f
-cst3 st3 0 5f
-cok0 ok0 0 20f
-cst0 st0 0 5f
-cok4 ok4 0 20f
-cst4 st4 0 5f
-cok5 ok5 0 20f
-cst5 st5 0 5f
-cok6 ok6 0 20f
-cst6 st6 0 5f
+* next stages
+.include benches/detload.sp
+xload1 vs1 0 ok1 st1 detload
+xload2 vs2 0 ok2 st2 detload
+xload3 vs3 0 ok3 st3 detload
+xload0 vs4 0 ok0 st0 detload
+xload4 vs4 0 ok4 st4 detload
+xload5 vs4 0 ok5 st5 detload
+xload6 vs6 0 ok6 st6 detload
 
 .control
 set num_threads=1
-save v(vs1) v(ok1) v(vs2) v(ok2) v(vs3) v(st3) v(vs4) v(ok0) v(ok4) v(ok5) v(vs6) v(ok6) v(st6) i(vup6)
+save v(vs1) v(ok1) v(st1) v(vs2) v(ok2) v(st2) v(vs3) v(st3) v(vs4) v(ok0) v(ok4) v(ok5) v(vs6) v(ok6) v(st6) i(vup6)
 tran 1u 2.01m 0 10u
 let okrel = v(ok1) - v(vs1)/2
 let strel = v(st3) - v(vs3)/2
 meas tran tend find v(vs1) at=2.01m
 meas tran okpeak max okrel from=11u
 meas tran okfalse max v(ok2)
+meas tran stfalse1 max v(st1)
+meas tran stfalse2 max v(st2)
 meas tran stpre find strel at=0.999m
 meas tran stpeak max strel from=1m
 
@@ -93,6 +92,11 @@ if tend > 1.29
   end
   echo "vok_delay_us = $&delay"
   echo "vok_false_v = $&okfalse"
+  let stfalse = stfalse1
+  if stfalse2 gt stfalse1
+    let stfalse = stfalse2
+  end
+  echo "stop_false_v = $&stfalse"
   if stpre < 0
     if stpeak > 0
       meas tran tst when strel=0 rise=1 from=1m

@@ -1,5 +1,8 @@
 * vdet: v_ok held low while vstore ramps from 0 to 1.0 V over 10 ms
 
+* the trapezoidal rule rings on the detector's small logic nodes (doc/failures.rst)
+.option method=gear
+
 vsup sup 0 pwl(0 0 10m 1.0)
 rsup sup vstore 1k
 cst vstore 0 20p
@@ -12,10 +15,8 @@ vpo po 0 0
 rpo po pwr_off 10k
 
 xdut vstore 0 trim2 trim1 trim0 pwr_off v_ok stop vdet
-
-* next-stage gates and wiring
-cok v_ok 0 20f
-cstop stop 0 5f
+.include benches/detload.sp
+xload vstore 0 v_ok stop detload
 
 .control
 set num_threads=1

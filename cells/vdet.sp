@@ -2,37 +2,96 @@
 
 * reference
 * the native device at zero vgs feeds the thick-oxide diode; the size ratio sets the tc.
-* each device is two in series, two such pairs in parallel, for four mismatch draws
-xref_ta vstore vref rtm1 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ zero-vgs source
-xref_tb rtm1 vref vref vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_tc vstore vref rtm2 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_td rtm2 vref vref vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_ba vref vref rbm1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode
-xref_bb rbm1 vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_bc vref vref rbm2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref_bd rbm2 vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a supply step lifts vref a little above its level, then the diode pulls it down
-xref_c vstore vref sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
-xref_cd vref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* each device is two in series, two such pairs in parallel, for four mismatch draws;
+* m=2 doubles the current, so that vref settles within a millisecond at the slow corner
+xref_ta vstore vref rtm1 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ zero-vgs source
+xref_tb rtm1 vref vref vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xref_tc vstore vref rtm2 vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xref_td rtm2 vref vref vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xref_ba vref vref rbm1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ diode
+xref_bb rbm1 vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xref_bc vref vref rbm2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xref_bd rbm2 vref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* the comparator gates couple the moving tail nodes into vref, which nothing holds but
+* the diode's conductance, so the capacitor holds it while the taps move
+xref_c vref vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * bias
-* a replica of the reference feeds the mirrors, so that no drain edge couples into vref
-xbi_ta vstore vbn vbn vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbi_tb vstore vbn vbn vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbi_ba vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi_bb vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi_sa vbp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ twice the reference
-xbi_sb vbp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbi_pd vbp vbp vstore vstore sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* hold vbp low on a fast supply step, so that the mirrors start at full current
-* and the diode settles vbp from below
-xbi_c vbp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* beta multiplier: the long triode pmos sets the current from mobility and the full
+* gate drive of vstore, so it spreads about 1.3 times over the corners, where a
+* subthreshold current spreads a hundred times. the comparator tails and their
+* hysteresis units share its bottom node bs, so the resistor carries their current too.
+xbi_r1 br1 vss vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ resistor
+xbi_r2 br2 vss br1 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r3 br3 vss br2 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r4 br4 vss br3 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r5 br5 vss br4 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r6 br6 vss br5 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r7 br7 vss br6 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r8 br8 vss br7 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r9 br9 vss br8 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r10 br10 vss br9 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r11 br11 vss br10 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r12 br12 vss br11 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r13 br13 vss br12 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r14 br14 vss br13 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r15 br15 vss br14 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r16 br16 vss br15 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r17 br17 vss br16 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r18 br18 vss br17 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r19 br19 vss br18 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r20 br20 vss br19 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r21 br21 vss br20 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r22 br22 vss br21 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r23 br23 vss br22 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r24 br24 vss br23 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r25 br25 vss br24 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r26 br26 vss br25 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r27 br27 vss br26 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_r28 bs vss br27 vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi_pa bp bp vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
+xbi_pb bn bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
+xbi_na bp bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit
+xbi_nb bn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xbi_c bp vstore sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ holds vsg on a supply edge
+
+* bias start-up
+* the multiplier also rests at zero current. a native device at zero vgs feeds bn a small
+* current, so that state never holds; after a supply step start pulls bp down
+xbi_s vstore bn bn vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reference start-up and hold
+* su is pulled up by a quarter of the reference current and pulled down by a copy of the
+* diode, so it falls once vref is within about n*ut*ln2 of its level; the series nmos on
+* a divider tap lets go of it again when vstore falls below about half a volt. while su is high,
+* start pulls vref up from vstore, so that vref settles from above, and kicks the bias.
+xsu_na vstore su sun vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu_nb sun su su vss sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu_ra su vref sur1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  $ copy of the diode
+xsu_rb sur1 vref sur vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xsu_rc su vref sur2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xsu_rd sur2 vref sur vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xsu_s sur d11 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu_c vstore su sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ a supply step raises su at once
+xsu_an sub su vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu_ap sub su vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu_fn start sub vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu_fp start sub vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu_v vstore start vref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls vref up
+xsu_k bp start vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ kicks the bias
+* hold rises with su and falls through a bias-limited nmos some tens of
+* microseconds later, so that the bias and the comparators settle before the outputs go
+xho_n hold sub hn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xho_l hn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ limiter
+xho_p hold sub vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, its leakage must lose to the limiter at 70 c
+xho_c vstore hold sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ a supply edge lifts hold at once
+xho_bn holdb hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xho_bp holdb hold vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xho_bc holdb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * divider
-* 17 dynamic-threshold nmos units, body on gate and drain, each in its own p-well.
-* at this bias the lvt nmos spreads ten times less over the corners than the pmos.
-* a unit is two elements; a trim or hysteresis unit of k elements moves the trips
-* by n*ut*ln(k/2)
+* dynamic-threshold nmos units, body on gate and drain, each in its own p-well.
+* a unit is two elements; a trim unit of k elements moves the trips by n*ut*ln(k/2)
 xdv_ua vstore vstore dtop vstore sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ unit
 xdv_ub vstore vstore dtop vstore sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -70,25 +129,13 @@ xdv_t3fd sw3 dt2 dt3 dt2 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd
 xdv_t3fe sw3 dt2 dt3 dt2 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdv_t3s sw3 trim2 dt2 dt2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hysteresis units, switched by the second stages so that they regenerate
-xdv_hva dt3 dt3 dh1 dt3 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ v_ok, 1 to 9
-xdv_hvfa swh dt3 dh1 dt3 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ finger
-xdv_hvfb swh dt3 dh1 dt3 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdv_hvfc swh dt3 dh1 dt3 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdv_hvfd swh dt3 dh1 dt3 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdv_hvfe swh dt3 dh1 dt3 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdv_hvff swh dt3 dh1 dt3 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdv_hvfg swh dt3 dh1 dt3 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdv_hvfh swh dt3 dh1 dt3 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdv_hvs swh okg dt3 dt3 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdv_hsa dh1 dh1 dh2 dh1 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ stop, 1 to 3
-xdv_hsfa sws dh1 dh2 dh1 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ finger
-xdv_hsfb sws dh1 dh2 dh1 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdv_hss sws stg dh1 dh1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * lower units, v_ok tap d5, stop tap d4
-xdv_10a dh2 dh2 d9 dh2 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdv_10b dh2 dh2 d9 dh2 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdv_12a dt3 dt3 d11 dt3 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdv_12b dt3 dt3 d11 dt3 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdv_11a d11 d11 d10 d11 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdv_11b d11 d11 d10 d11 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdv_10a d10 d10 d9 d10 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdv_10b d10 d10 d9 d10 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdv_9a d9 d9 d8 d9 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdv_9b d9 d9 d8 d9 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdv_8a d8 d8 d7 d8 sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -116,9 +163,9 @@ cpw_dtop dtop vstore 120f
 cpw_dt0 dt0 vstore 75f
 cpw_dt1 dt1 vstore 75f
 cpw_dt2 dt2 vstore 75f
-cpw_dt3 dt3 vstore 110f
-cpw_dh1 dh1 vstore 40f
-cpw_dh2 dh2 vstore 25f
+cpw_dt3 dt3 vstore 25f
+cpw_d11 d11 vstore 25f
+cpw_d10 d10 vstore 25f
 cpw_d9 d9 vstore 25f
 cnw_d8 d8 vss 40f
 cnw_d7 d7 vss 40f
@@ -132,9 +179,9 @@ xbal_dtop dtop vss sky130_fd_pr__cap_mim_m3_1 w=1.94 l=1.94
 xbal_dt0 dt0 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xbal_dt1 dt1 vss sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
 xbal_dt2 dt2 vss sky130_fd_pr__cap_mim_m3_1 w=3.40 l=3.40
-xbal_dt3 dt3 vss sky130_fd_pr__cap_mim_m3_1 w=4.79 l=4.79
-xbal_dh1 dh1 vss sky130_fd_pr__cap_mim_m3_1 w=3.30 l=3.30
-xbal_dh2 dh2 vss sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
+xbal_dt3 dt3 vss sky130_fd_pr__cap_mim_m3_1 w=2.28 l=2.28
+xbal_d11 d11 vss sky130_fd_pr__cap_mim_m3_1 w=2.61 l=2.61
+xbal_d10 d10 vss sky130_fd_pr__cap_mim_m3_1 w=2.96 l=2.96
 xbal_d9 d9 vss sky130_fd_pr__cap_mim_m3_1 w=3.33 l=3.33
 xbal_d8 vstore d8 sky130_fd_pr__cap_mim_m3_1 w=4.22 l=4.22
 xbal_d7 vstore d7 sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
@@ -153,9 +200,9 @@ xdv_c16 dtop dt0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xdv_c15 dt0 dt1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xdv_c14 dt1 dt2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xdv_c13 dt2 dt3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xdv_c12 dt3 dh1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xdv_c11 dh1 dh2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xdv_c10 dh2 d9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xdv_c12 dt3 d11 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xdv_c11 d11 d10 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xdv_c10 d10 d9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xdv_c9 d9 d8 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xdv_c8 d8 d7 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xdv_c7 d7 d6 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -169,50 +216,69 @@ xdv_k5 d5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ balances the comparator gate
 xdv_k4 d4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * v_ok comparator
-xok_tail okc vbp vstore vstore sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the bias
-xok_in okm d5 okc okc sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xok_rf okp vref okc okc sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xok_md okm okm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xok_mo okp okm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a supply step turns the mirror on at once, which holds okp low until the diode settles
-xok_mc vstore okm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xok_gn okg okp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xok_gp okg vbp vstore vstore sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the second stage and v_okb start high on a fast supply step
-xok_gc vstore okg sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* v_ok logic, held high by pwr_off
-* long devices in the logic: at l=1 the nmos is the stronger one near 0.1 V, which holds
-* the outputs low at low supply
-* every pull-up runs through a limiter at a few times the bias, so that slow edges draw no crowbar current
-xok_an oka okg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xok_ap oka okg okal vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xok_al okal vbp vstore vstore sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ limiter
-xok_nn1 v_okb oka vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xok_nn2 v_okb pwr_off vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xok_np1 okx pwr_off okbl vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, pwr_off may sit below vstore
-xok_np2 v_okb oka okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xok_bl okbl vbp vstore vstore sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ limiter
-xok_bc vstore v_okb sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xok_on v_ok v_okb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xok_op v_ok v_okb okol vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xok_cn1 v_ok okg okcl vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ clamp at low supply
-xok_cn2 okcl v_okb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xok_ol okol vbp vstore vstore sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ limiter, drives the load
+xok_t1 okc bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail
+xok_t2 okc bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_t3 okc bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_t4 okc bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_t5 okc bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_t6 okc bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_t7 okc bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_t8 okc bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_t9 okc bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_in okp d5 okc okc sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_rf okm vref okc okc sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_md okm okm vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xok_mo okp okm vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hysteresis: while below, units of the tail current push okp up
+xok_h1 okh bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_h2 okh bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xok_hs okp okg okh vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ plain vt: off, it must not leak the step at 70 c
+* second stage
+xok_gn okg okp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_gl okg bp vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ load
+xok_gc okg hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ held at below
+cw_okp okp vss 2f
+cw_okm okm vss 2f
+cw_okg okg vss 2f
 
 * stop comparator
-xst_tail stc vbp vstore vstore sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xst_in stm d4 stc stc sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xst_rf stp vref stc stc sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xst_md stm stm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xst_mo stp stm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xst_mc vstore stm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xst_gn stg stp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xst_gp stg vbp vstore vstore sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xst_gc vstore stg sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ starts high on a fast step
+xst_t stc bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32  $ tail
+xst_in stp d4 stc stc sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xst_rf stm vref stc stc sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xst_md stm stm vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xst_mo stp stm vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hysteresis: while below, units of the tail current push stp up
+xst_h sth bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+xst_hs stp stg sth vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ plain vt: off, it must not leak the step at 70 c
+* second stage
+xst_gn stg stp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst_gl stg bp vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ load
+xst_gc stg hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ held at below
+cw_stp stp vss 2f
+cw_stm stm vss 2f
+cw_stg stg vss 2f
+
+* v_ok, held high by pwr_off
+xok_nn1 v_okb okg okn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xok_nn3 okn holdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xok_nn2 v_okb pwr_off vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xok_np1 okx pwr_off vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, pwr_off may sit below vstore
+xok_np2 v_okb okg okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_np3 v_okb holdb okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_bk vstore v_okb sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds v_ok low through a supply edge
+* weak pull-up: below about 0.3 V the pmos leaks as much as the nmos drives at 70 c
+xok_on v_ok v_okb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xok_op v_ok v_okb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stop output
-xst_on stop stg vss vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xst_op stop stg stol vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xst_ol stol vbp vstore vstore sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ limiter
+* stg rises slowly through the load, so the nmos it drives is starved against crowbar current
+xst_bn stb stg stn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xst_bh stn holdb stl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xst_bl stl bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ limiter
+xst_bp stb stg vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, its leakage must lose to the limiter at 70 c
+xst_bq stb holdb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst_bk vstore stb sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds stop low through a supply edge
+xst_on stop stb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xst_op stop stb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, as for v_ok
+cw_stop stop vss 30f  $ route to ring7
 .ends

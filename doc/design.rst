@@ -21,9 +21,8 @@ store never holds the clock.
 **Bursts and skipping.** v_ok rises at the rising trip near 1.20 V and enables the boost converter,
 whose load the benches model as 24 nA more. Near 1.45 V the stop comparator holds the ring through a
 synchroniser that lets it stop only between pulses. The pump then skips until vstore falls below the
-stop trip's falling threshold, so it runs in bursts whose rate follows the load. The stop comparator of
-the first cut is slow (about 120 us at tt), and with 20 pF of storage vstore is a sawtooth whose peak
-lies well above the trip.
+stop trip's falling threshold, so it runs in bursts whose rate follows the load. stop falls a few tens
+of microseconds after vstore passes that threshold (see Detector).
 
 **Hand-over.** Once the boost converter runs, it raises pwr_off from its 1.2 V domain. pwr_off turns
 the header off, which leaves the ring, clkgen and the drivers unpowered, and a buffer supplied from
@@ -35,7 +34,7 @@ rail, and the blocker closes. A weak pull-down inside ring7 holds pwr_off low wh
 off. In the first cut the blocker closes at once, whatever stage 4 holds.
 
 **Trim.** trim2 to trim0 are strapped per die to vstore or vss. Code 4 is the untrimmed centre, and
-both trips rise with the code, about 24 mV a step. The whole-circuit benches strap code 4 through
+both trips rise with the code, about 22 mV a step. The whole-circuit benches strap code 4 through
 benches/trim.sp, except offleak, which uses code 7, the highest falling trip.
 
 Loss budget
@@ -333,3 +332,212 @@ its gate at its source, and at tt and ff 70 C it leaks more than the final nmos 
 pump's switches, kicked by only about 0.25 V, do not lift s1 far enough to boost vb either. The
 bench therefore starts from the preset cascade, and its first-edge figure (first_edge_preset_us) is
 not the cold-start figure of the start bench. doc/failures.rst records the attempts.
+
+Detector
+--------
+
+vdet (cells/vdet.sp) is supplied from vstore alone. It compares two taps of a ratioed divider of
+vstore with a MOS reference vref. Tap d5 drives the v_ok comparator, which rises at 1.20 V after
+trim, and tap d4 drives the stop comparator, which rises near 1.45 V. Both comparators run from one
+bias, and a start-up block keeps both outputs low until the reference and the bias have settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vstore, vss
+     - supply
+     - storage node and ground
+   * - trim2, trim1, trim0
+     - input, static
+     - trim code, strapped to vstore or vss
+   * - pwr_off
+     - input, 1.2 V domain
+     - holds v_ok high while high
+   * - v_ok
+     - output, vstore domain
+     - high above the v_ok trip
+   * - stop
+     - output, vstore domain
+     - high above the stop trip, holds the ring
+
+**Reference.** A native nfet_05v0_nvt at zero vgs feeds a thick-oxide diode, and their size ratio
+sets the temperature coefficient. vref sits at 0.34 to 0.35 V at every corner. The diode's
+conductance is only about 0.4 nS at ss 0 C, and the input pairs couple their moving tail nodes into
+vref, so a 0.29 pF MIM holds vref to vss. vref has no coupling to vstore.
+
+**Bias.** A beta multiplier sets the comparator current. Its resistor is a chain of 28 long
+pfet_01v8_lvt in triode with their gates on vss, so the current follows mobility and the gate drive
+of vstore instead of a threshold. The comparator tails and the hysteresis units hang from the
+resistor's bottom node, and the current about doubles from 1.14 to 1.45 V of vstore. A native device
+at zero vgs feeds the multiplier a small current, so it cannot rest at zero current.
+
+**Divider and trim.** The divider is a stack of dynamic-threshold nfet_01v8_lvt units, each in its
+own p-well, with equal MIM capacitors across the units to hold the ratio on fast edges and on the
+pump's ripple. The three trim pins switch elements of four trim units in and out. A unit of k
+elements moves the trips by n·Ut·ln(k/2), about 22 mV a code, and both trips move together. Code 4
+is the untrimmed centre.
+
+**Comparators and hysteresis.** Each comparator is a pfet_01v8_lvt input pair on an nmos mirror. The
+first stage's output drives a small nmos against a load of bias units. On a falling input that nmos
+pulls the second stage down exponentially, so the falling edge, which releases the clock, does not
+wait for a bias-limited slew. The hysteresis is a share f of the tail current that is switched onto
+the first stage's output while the comparator reads below. The rising trip lies above the falling
+one by n·Ut·ln((1 + f)/(1 − f)) at the tap, with f = 2/9 for v_ok and 2/32 for stop. Because it is a
+ratio of like devices and acts at once, it does not grow with the bias or the ramp rate.
+
+**Start-up and low supply.** The flag su compares a quarter of the reference current with a copy of
+the diode, and is high until vref is within about n·Ut·ln2 of its level. While su is high, vref is
+pulled up from vstore so that it settles from above, and the bias is kicked. The signal hold follows
+su and falls some tens of microseconds after it, through a bias-limited nmos. While hold is high,
+both second stages are clamped low and both output stages are gated low. A series nmos on a divider
+tap raises su again when vstore falls below about half a volt. Both output inverters have a weak
+L 4 pull-up, so at very low vstore, where the reference and the bias have gone, the outputs still
+sit near vss. A discharged store therefore never holds the clock.
+
+**Power-off hold.** While pwr_off is high, v_ok is held high, because the boost converter may hold
+vstore at 1.2 V, below the falling trip of a legal die. The pmos that pwr_off cuts is L 2, since
+pwr_off (1.08 to 1.32 V) may sit below vstore.
+
+**Loads.** The benches load v_ok with 20 fF and stop with ring7's input inverter on vstore (about
+15 fF of gate), from benches/detload.sp. The cell carries an estimated 2 fF on each comparator node
+and 30 fF of route on stop.
+
+Trips and delays
+~~~~~~~~~~~~~~~~
+
+The trips and the hysteresis are static characteristics. The detector bench (scripts/trim_search.py)
+holds vstore for 20 ms below the trips, so that vref settles from above, and then ramps through every
+trip at 10 V/s, which lies within the rates of the application (1 V/s for 1 nA on 1 nF, up to
+0.3 V/ms on 20 pF). The code search ramps through the rising trips of all eight codes at 27 C and keeps
+the code nearest 1.20 V. The trimmed trips are then measured at 0, 27 and 70 C with the pump's ripple
+at 0.30 and 0.38 V input. The detector_rate bench repeats every ramp at 5 V/s on the same die and
+code.
+
+The comparators' delays are taken separately by the fall bench (benches/fall.sp). vstore is driven
+through 1 kΩ onto 20 pF, brought up to 1.65 V so that v_ok and stop are both high, held at 1.5 V for
+the supply current, and ramped down to 0 V at three rates. The falling trips come from the ramp at
+0.1 V/s, where 100 us of delay moves a trip by 10 uV. A delay runs from vstore passing that trip, on
+the same sample, to the output crossing half of vstore at 0.3 V/ms and at 1 V/s.
+
+Figures
+~~~~~~~
+
+All figures are from the schematic. The detector bench's are at the trimmed code, and the others
+at code 4, except where code 7 is named. A single figure is the corner without mismatch, a range is
+the least and the greatest of the ten fixed-seed samples of that corner, and a figure with a range
+in parentheses gives both. The slow corner is ss 0 C and the fast corner is ff 70 C.
+
+Each figure was made by ``signoff sim signoff/cspump.toml BENCH -j 2``, with BENCH from the last
+column, which runs the corners and samples of that bench's rows. detector_rate has no row and was
+made by ``signoff sim signoff/cspump.toml detector_rate --corner tt,slow,fast -j 1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 14 12
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Bench
+   * - v_ok trip after a 27 C trim, worst distance from 1.20 V over 0 to 70 C and both inputs (mV, limit 50)
+     - 6.6 to 24.0
+     - 21.5 to 39.8
+     - 4.5 to 13.5
+     - detector
+   * - v_ok hysteresis, least and greatest over 0 to 70 C and both inputs (mV, limits 40 and 90)
+     - 57.2 to 78.1
+     - 56.5 to 78.5
+     - 56.6 to 78.4
+     - detector
+   * - v_ok rising trip before trim, code 4, 27 C, mean and sigma of the samples (V)
+     - 1.218, 0.026
+     - 1.209, 0.026
+     - 1.224, 0.027
+     - detector
+   * - stop rising trip at the chosen code, 27 C (V)
+     - 1.393 to 1.565
+     - 1.401 to 1.553
+     - 1.398 to 1.574
+     - detector
+   * - largest move of any trip with every ramp at 5 V/s instead of 10 V/s (mV, limit 5)
+     - 1.5
+     - 1.5
+     - 1.5
+     - detector_rate
+   * - falling trips at 0.1 V/s, v_ok and stop (V)
+     - 1.149, 1.444
+     - 1.113, 1.400
+     - 1.146, 1.447
+     - fall
+   * - stop delay after its falling trip at 0.3 V/ms (us, limit 50)
+     - 41.2 (34.1 to 45.6)
+     - 30.5 (24.4 to 36.6)
+     - 20.9 (7.4 to 22.4)
+     - fall
+   * - v_ok delay after its falling trip at 0.3 V/ms (us, limit 200)
+     - 100.8 (86.9 to 115.1)
+     - 103.7 (84.9 to 121.9)
+     - 52.1 (46.9 to 56.6)
+     - fall
+   * - highest v_ok and stop while vstore falls from 1.0 to 0 V, 0.3 V/ms and 1 V/s, every sample (V, limit 0.1)
+     - 0.004
+     - 0.008
+     - 0.019
+     - fall
+   * - supply current, vstore held at 1.5 V (nA, limit 3 at tt)
+     - 2.49 (2.16 to 2.96)
+     - 1.40 (1.08 to 1.86)
+     - 16.3 (15.4 to 17.5)
+     - fall
+   * - supply current at 1.9 V (nA)
+     - 3.82
+     - 2.06
+     - 25.2
+     - detstep
+   * - v_ok delay after a step of vstore from 0 to 1.30 V (us, limit 1000)
+     - 366
+     - 599
+     - 119
+     - detstep
+   * - highest v_ok after a step to 1.0 V (V, limit 0.1)
+     - 0.019
+     - 0.021
+     - 0.015
+     - detstep
+   * - highest stop after steps to 1.0 and 1.30 V (V)
+     - 0.029
+     - 0.032
+     - 0.024
+     - detstep
+   * - stop delay after a step of vstore from 1.38 to 1.52 V (us)
+     - 174
+     - 241
+     - 212
+     - detstep
+   * - v_ok over vstore with pwr_off at 1.08 and 1.32 V, vstore held at 1.2 and 1.1 V, code 7
+     - 1.000
+     - 1.000
+     - 1.000
+     - detstep
+   * - highest v_ok while vstore ramps from 0 to 1.0 V in 10 ms (V, limit 0.1)
+     - 0.003 (0.002 to 0.004)
+     - 0.004
+     - 0.016
+     - ramp
+   * - v_ok rising trip on the 80 ms ramp to 1.20 V (V)
+     - 1.209 (1.160 to 1.248)
+     - 1.181
+     - 1.215
+     - rampslow
+
+At the same code, stop rises at least 194 mV above v_ok on every sample of the detector runs (codes 0
+to 7, 27 C). v_ok falls at least 56 mV below its rising trip and stop about 20 mV below its own, so
+v_ok's falling trip stays more than 200 mV under stop's and v_ok does not fall while the pump
+regulates.
+
+At 1 V/s a delay of 1 ms is 1 mV of vstore, which is within the settling of the static trip, so the
+1 V/s delays (vok_delay_slow_us and stop_delay_slow_us) scatter around zero and carry no row.

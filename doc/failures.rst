@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix.
+Each entry is a failure met while the design was built, with its cause and the fix.
 
 Well-junction diode models stall the transient
 ----------------------------------------------
@@ -88,7 +88,97 @@ Slow stop comparator against 20 pF of storage
 The stop comparator takes about 120 us at tt and nearly 1 ms at ss 0 C. With 20 pF of storage and 25 nA
 of load vstore falls 1.4 mV/us, so the regulation sawtooth runs from about 1.16 to 1.51 V instead of the
 planned 1.40 to 1.50 V, and at 0 C v_ok falls when vstore drops through its falling trip. With the 1 nF
-storage of the application the same delay costs 50 times less. Not fixed in this cut.
+storage of the application the same delay costs 50 times less. The second cut of the detector fixes it
+(the two entries that follow, and doc/design.rst).
+
+Detector bias spread with the corners
+-------------------------------------
+
+In the first cut the comparators' tails were mirrored from a native device at zero vgs. That is a
+subthreshold current, and it fell ten times from tt to ss at 0 C: the whole detector drew 0.30 nA at
+1.5 V there, each tail 41 pA. The stop comparator needed nearly 1 ms, and at the 10 V/s of the trip
+bench that delay added up to 55 mV to v_ok's 65 mV of static hysteresis (120 mV against 90 mV, ten of
+thirty samples). The hysteresis switched divider units, whose new share settles through the divider's
+own current, also milliseconds at 0 C. The second cut biases the comparators from a beta multiplier
+whose resistor is a long triode PMOS with its gate on vss, which moves about 1.3 times from ss at 0 C to
+ff at 70 C. Its hysteresis is a few units of the tail current, switched onto the first stage's output
+node, so it acts at once and is a ratio of like devices.
+
+v_ok and stop followed a collapsing store
+-----------------------------------------
+
+In the first cut, every pull-up of the second stages and the output logic was limited by the same bias,
+and MIM capacitors tied the second-stage nodes to vstore. When vstore fell faster than the comparator
+decided, the bias fell with it and the outputs stayed where they were (FR8: v_ok high while vstore
+fell to 0.23 V at ss 0 C in the settle bench). In the second cut the second stages pull down through an exponential NMOS
+on the falling edge, a hold signal gates both outputs and clamps both second stages low while the
+reference is not ready or vstore is below about half a volt, and both output inverters have a weak L 4
+pull-up, so that below about 0.3 V their NMOS still wins at 70 C.
+
+Comparator gates dragged the reference
+--------------------------------------
+
+vref is held by nothing stronger than the diode's conductance, about 0.4 nS at ss 0 C. The first cut
+also coupled it to vstore through 30 fF so that a supply step landed it near its level, and the input
+pairs couple it to their tail nodes through the gate-to-well capacitance. On a falling ramp both
+pulled vref down with vstore: at 100 V/s and ss 0 C, stop fell about 100 mV late and v_ok not before
+vstore reached 1.0 V. The coupling to vstore is gone, 0.29 pF holds vref to vss, the reference current is
+doubled and the v_ok pair shrank to W 2, L 4. With an ideal vref in place of the reference, stop's delay
+at 0.3 V/ms and ss 0 C was 40 us against 47 us with 0.29 pF in the version where this was checked.
+
+Reference not ready after a supply step
+---------------------------------------
+
+Without the coupling, vref charges from the native current alone, 13 pA at ss 0 C, and meanwhile the
+comparators read vstore as above both trips: on the trip ramp at ss 0 C, v_ok rose at 1.06 V. The
+flag su compares a copy of one reference branch with copies of the diode and is high until vref is
+within about n*ut*ln2 of its level. While it is high, start pulls vref up from vstore, so that vref
+settles from above, and hold keeps both outputs low.
+
+Bias multiplier at rest
+-----------------------
+
+The beta multiplier also rests at zero current. After a step of vstore to 1.30 V at tt the bias
+crawled up from leakage for more than 2 ms, with bs still at vstore, and v_ok never rose. A native
+device at zero vgs now feeds bn a few percent of the bias current, so that the zero state does not
+hold, and start pulls bp down after a step.
+
+Native pull-ups stop a few tenths of a volt up
+----------------------------------------------
+
+A flag node pulled up by a native device at zero vgs stops at 0.3 to 0.4 V against any leakage,
+because its source is the node itself and the body effect turns it off. Read by a plain inverter,
+the bias flag of one version looked low while the bias was off. The flag is now squared by two
+inverters, and the bias start no longer depends on a flag alone.
+
+Hold leaked high at 70 C
+------------------------
+
+At ff 70 C the off current of hold's L 4 lvt pull-ups exceeded its bias-limited pull-down, hold crept
+up to 0.75 V as vstore fell, and its clamp pulled v_ok down at 1.26 V. The pull-up is L 8 and the
+limiter eight bias units.
+
+Trapezoidal ringing on the logic nodes
+--------------------------------------
+
+ngspice's default trapezoidal rule rang on the detector's logic nodes of a few femtofarads and drew
+false spikes: v_ok reached 0.99 V for a few nanoseconds after a step of vstore to 1.0 V at ff 70 C,
+where the same run with gear integration stays below 0.02 V. The detector benches and the trim
+search's decks set method=gear.
+
+DC sweep lost the hysteresis
+----------------------------
+
+A DC sweep of vstore from 1.55 V down took about five minutes, failed gmin stepping at most points and
+returned v_ok's falling trip at its rising trip. The falling trips of the fall bench come from a ramp
+at 0.1 V/s.
+
+Code search biased by the rising delay
+--------------------------------------
+
+The trim search ramped through the rising trips at 50 V/s, where the comparator's rising delay read
+them up to 10 mV high at ss 0 C, and halving that rate moved them 7.5 mV. The code search now ramps at
+10 V/s like the trip ramps.
 
 Spurious edges in a discharged storage node
 -------------------------------------------

@@ -19,11 +19,11 @@ FLY_CAP = 50e-12
 STORE_CAP = 1e-9
 
 RAMP_FAST_S = 2e-3
+SETTLE_S = 20e-3        # vref settles from above for several ms at ss, 0 C
 DIE_CHECK_V = 1.5
 DIE_TOLERANCE_V = 0.2e-3
-SEARCH_RATE = 50.0      # V/s while searching the code
-TRIP_RATE = 10.0        # V/s through the trips with ripple
-SEARCH_LOW, SEARCH_HIGH = 1.0, 1.55
+RATE = 10.0             # V/s through every trip
+SEARCH_LOW, SEARCH_HIGH = 1.0, 1.7      # stop, found on the same ramp, can lie near 1.6 V
 
 
 class MeasureError(Exception):
@@ -98,16 +98,19 @@ def read_table(path, columns):
     return [data[:, 0]] + [data[:, 2 * k + 1] for k in range(columns)]
 
 
-def deck_text(header, netlist, control):
+def deck_text(header, netlist, load, control):
     return f"""* vdet trim search
 .include {header}
 .include {netlist}
+.include {load}
+.option method=gear
 
 .param b2=1 b1=0 b0=0 ripple=0 period=25u
-.param v1=1 t1=1m v2=1 t2=2m v3=1 t3=3m v4=1 t4=4m
+.param v1=1 t1=1m th=1.5m v2=1 t2=2m v3=1 t3=3m v4=1 t4=4m
 
-vramp ramp 0 pwl(0 0 {{t1}} {{v1}} {{t2}} {{v2}} {{t3}} {{v3}} {{t4}} {{v4}})
-vripple sup ramp pulse(0 {{ripple}} 0 10n {{period-20n}} 0 {{period}})
+* the ripple starts after the hold; its own breakpoints carry its edges
+vramp ramp 0 pwl(0 0 {{t1}} {{v1}} {{th}} {{v1}} {{t2}} {{v2}} {{t3}} {{v3}} {{t4}} {{v4}})
+vripple sup ramp pulse(0 {{ripple}} {{th}} 10n {{period-20n}} 0 {{period}})
 rsup sup vstore 1k
 cst vstore 0 20p
 
@@ -121,10 +124,7 @@ vpo po 0 0
 rpo po pwr_off 10k
 
 xdut vstore 0 trim2 trim1 trim0 pwr_off v_ok stop vdet
-
-* next-stage gates and wiring
-cok v_ok 0 20f
-cstop stop 0 5f
+xload vstore 0 v_ok stop detload
 
 * circuit temperature, read back to prove the override
 btemp tmon 0 v=temper
@@ -153,22 +153,22 @@ def run_deck(work, name, text):
 
 
 def ramp_params(start, top, bottom, rate):
-    """Fast to start, slowly to top, fast back above bottom, slowly to bottom."""
+    """Fast to start, held, slowly up to top, held, slowly down to bottom."""
     t1 = RAMP_FAST_S
-    t2 = t1 + (top - start) / rate
-    v3 = min(top, start + 0.04)
+    th = t1 + SETTLE_S
+    t2 = th + (top - start) / rate
     t3 = t2 + 0.2e-3
-    t4 = t3 + (v3 - bottom) / rate
-    return dict(v1=start, t1=t1, v2=top, t2=t2, v3=v3, t3=t3, v4=bottom, t4=t4)
+    t4 = t3 + (top - bottom) / rate
+    return dict(v1=start, t1=t1, th=th, v2=top, t2=t2, v3=top, t3=t3, v4=bottom, t4=t4)
 
 
 def die_check_lines(output):
     """vstore held at DIE_CHECK_V, 27 C: vref and the v_ok tap, both set by mismatch."""
-    level = dict(v1=DIE_CHECK_V, t1=0.5e-3, v2=DIE_CHECK_V, t2=1e-3,
-                 v3=DIE_CHECK_V, t3=1.5e-3, v4=DIE_CHECK_V, t4=2e-3)
+    level = dict(v1=DIE_CHECK_V, t1=0.5e-3, th=1e-3, v2=DIE_CHECK_V, t2=1.5e-3,
+                 v3=DIE_CHECK_V, t3=2e-3, v4=DIE_CHECK_V, t4=2e-3 + SETTLE_S)
     bits = dict(b2=1, b1=0, b0=0, ripple=0)
     lines = [f"alterparam {key}={value:.9g}" for key, value in {**bits, **level}.items()]
-    return lines + ["reset", "option temp=27", "tran 2u 2m 0 20u",
+    return lines + ["reset", "option temp=27", f"tran 2u {level['t4']:.9g} 0 20u",
                     f"wrdata {output} v(xdut.vref) v(xdut.d5)"]
 
 
@@ -187,7 +187,7 @@ def same_die(first, second, tolerance=DIE_TOLERANCE_V):
 def tran_lines(params, temperature, output):
     lines = [f"alterparam {key}={value:.9g}" for key, value in params.items()]
     lines += ["reset", f"option temp={temperature}",
-              f"tran 2u {params['t4']:.9g} 0 {min(params.get('period', 1), 20e-6):.9g}",
+              f"tran 2u {params['t4']:.9g} 0 20u",
               f"wrdata {output} v(vstore) v(v_ok) v(stop) v(tmon)"]
     return lines
 
@@ -198,71 +198,102 @@ def check_temperature(columns, temperature):
         raise MeasureError(f"circuit ran at {seen} C, not {temperature} C")
 
 
-def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    work = os.environ["SIGNOFF_DIR"]
+def measure(header, netlist, work, scale=1.0, code=None, tag=""):
+    """Trim search and trimmed trips of one die, with every ramp rate scaled by scale.
 
-    # code search at 27 C, no ripple
-    search = ramp_params(SEARCH_LOW, SEARCH_HIGH, SEARCH_LOW, SEARCH_RATE)
-    control = die_check_lines("die_search.txt")
-    for code in range(8):
-        bits = dict(b2=code >> 2 & 1, b1=code >> 1 & 1, b0=code & 1, ripple=0)
-        control += tran_lines({**bits, **search}, 27, f"code{code}.txt")
-    run_deck(work, "search", deck_text(header, netlist, "\n".join(control)))
+    With code given the search still runs, for the untrimmed and stop trips, but
+    that code is kept."""
+    load = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "detload.sp")
+
+    # code search at 27 C, no ripple, rising trips only
+    search = ramp_params(SEARCH_LOW, SEARCH_HIGH, SEARCH_HIGH, RATE * scale)
+    control = die_check_lines(f"die_search{tag}.txt")
+    for bits_code in range(8):
+        bits = dict(b2=bits_code >> 2 & 1, b1=bits_code >> 1 & 1, b0=bits_code & 1, ripple=0)
+        control += tran_lines({**bits, **search}, 27, f"code{bits_code}{tag}.txt")
+    run_deck(work, f"search{tag}", deck_text(header, netlist, load, "\n".join(control)))
 
     rising = {}
-    for code in range(8):
-        columns = read_table(os.path.join(work, f"code{code}.txt"), 4)
+    for bits_code in range(8):
+        columns = read_table(os.path.join(work, f"code{bits_code}{tag}.txt"), 4)
         check_temperature(columns, 27)
         times, vstore, vok = columns[0], columns[1], columns[2]
-        rising[code] = trip_level(times, vstore, vok, "rise", after=RAMP_FAST_S)
-    code = pick_code(rising)
-    columns = read_table(os.path.join(work, f"code{code}.txt"), 4)
-    stop_trip = trip_level(columns[0], columns[1], columns[3], "rise", after=RAMP_FAST_S)
+        rising[bits_code] = trip_level(times, vstore, vok, "rise", after=search["th"])
+    if code is None:
+        code = pick_code(rising)
+    columns = read_table(os.path.join(work, f"code{code}{tag}.txt"), 4)
+    stop_trip = trip_level(columns[0], columns[1], columns[3], "rise", after=search["th"])
 
-    # trimmed trips over temperature and input, with the pump's ripple
-    start = rising[code] - 0.04
-    trips = ramp_params(start, rising[code] + 0.04, rising[code] - 0.22, TRIP_RATE)
+    # trimmed trips over temperature and input, with the pump's ripple; the start lies
+    # below the rising trip at 0 and 70 C as well
+    start = rising[code] - 0.1
+    trips = ramp_params(start, rising[code] + 0.04, rising[code] - 0.22, RATE * scale)
     bits = dict(b2=code >> 2 & 1, b1=code >> 1 & 1, b0=code & 1)
-    control = die_check_lines("die_trips.txt")
+    control = die_check_lines(f"die_trips{tag}.txt")
     cases = []
     for temperature in TEMPERATURES:
         for vin, clock in INPUTS.items():
-            name = f"trip_{temperature}c_{int(vin * 100)}.txt"
+            name = f"trip_{temperature}c_{int(vin * 100)}{tag}.txt"
             ripple = dict(ripple=ripple_step(vin), period=1 / (2 * clock))
             control += tran_lines({**bits, **ripple, **trips}, temperature, name)
             cases.append((temperature, name))
-    run_deck(work, "trips", deck_text(header, netlist, "\n".join(control)))
+    run_deck(work, f"trips{tag}", deck_text(header, netlist, load, "\n".join(control)))
 
     # the code only holds for the die it was searched on; both decks take the same
     # seed and instance lines, and this proves that the draws matched
-    search_die = die_signature(os.path.join(work, "die_search.txt"))
-    trips_die = die_signature(os.path.join(work, "die_trips.txt"))
+    search_die = die_signature(os.path.join(work, f"die_search{tag}.txt"))
+    trips_die = die_signature(os.path.join(work, f"die_trips{tag}.txt"))
     if not same_die(search_die, trips_die):
         raise MeasureError(f"trip run simulated another die: {search_die} against {trips_die}")
 
-    rises, hysteresis = [], []
+    rises, falls = [], []
     for temperature, name in cases:
         columns = read_table(os.path.join(work, name), 4)
         check_temperature(columns, temperature)
         times, vstore, vok = columns[0], columns[1], columns[2]
-        rise = trip_level(times, vstore, vok, "rise", after=RAMP_FAST_S)
-        fall = trip_level(times, vstore, vok, "fall", after=trips["t2"])
-        rises.append(rise)
-        hysteresis.append(rise - fall)
+        rises.append(trip_level(times, vstore, vok, "rise", after=trips["th"]))
+        falls.append(trip_level(times, vstore, vok, "fall", after=trips["t2"]))
+    return dict(code=code, rising=rising, stop=stop_trip, rises=rises, falls=falls,
+                signature=search_die)
 
-    print(f"vth_err_mv = {worst_error(rises) * 1e3:.3f}")
+
+def largest_shift(first, second):
+    """Largest move of any trip between two measurements of one die and code."""
+    if first["code"] != second["code"] or len(first["rises"]) != len(second["rises"]):
+        raise MeasureError("the two measurements do not cover the same trips")
+    pairs = list(zip(first["rises"] + first["falls"], second["rises"] + second["falls"]))
+    pairs += [(first["rising"][code], second["rising"][code]) for code in first["rising"]]
+    pairs.append((first["stop"], second["stop"]))
+    return max(abs(a - b) for a, b in pairs)
+
+
+def main(arguments):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    work = os.environ["SIGNOFF_DIR"]
+    if arguments not in ([], ["--rate-check"]):
+        raise MeasureError(f"unknown arguments {arguments}")
+
+    result = measure(header, netlist, work)
+    hysteresis = [rise - fall for rise, fall in zip(result["rises"], result["falls"])]
+    print(f"vth_err_mv = {worst_error(result['rises']) * 1e3:.3f}")
     print(f"hyst_min_mv = {min(hysteresis) * 1e3:.3f}")
     print(f"hyst_max_mv = {max(hysteresis) * 1e3:.3f}")
-    print(f"vth_pretrim_v = {rising[UNTRIMMED_CODE]:.5f}")
-    print(f"trim_code = {code}")
-    print(f"stop_trip_v = {stop_trip:.5f}")
+    print(f"vth_pretrim_v = {result['rising'][UNTRIMMED_CODE]:.5f}")
+    print(f"trim_code = {result['code']}")
+    print(f"stop_trip_v = {result['stop']:.5f}")
+
+    # every ramp at half its rate, same die and code: a static trip does not move
+    if arguments == ["--rate-check"]:
+        half = measure(header, netlist, work, 0.5, result["code"], "_half")
+        if not same_die(result["signature"], half["signature"]):
+            raise MeasureError("the half-rate run simulated another die")
+        print(f"trip_shift_mv = {largest_shift(result, half) * 1e3:.3f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (MeasureError, KeyError, OSError) as problem:
         print(f"trim_search: {problem}", file=sys.stderr)
         sys.exit(1)

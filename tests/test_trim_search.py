@@ -127,3 +127,43 @@ def test_die_signature_takes_the_settled_values(tmp_path):
     garbled.write_text("0 0.1 0\n")
     with pytest.raises(ts.MeasureError):
         ts.die_signature(str(garbled))
+
+
+def trip_record(code=3, rises=(1.20, 1.19), falls=(1.14, 1.13), stop=1.45, rising=None):
+    rising = rising if rising is not None else {3: 1.200, 4: 1.221}
+    return dict(code=code, rises=list(rises), falls=list(falls), stop=stop, rising=dict(rising))
+
+
+def test_largest_shift_known_and_both_orders():
+    first = trip_record()
+    second = trip_record(rises=(1.203, 1.19), falls=(1.14, 1.126), stop=1.451)
+    assert ts.largest_shift(first, second) == pytest.approx(0.004)
+    assert ts.largest_shift(second, first) == pytest.approx(0.004)
+    moved_search = trip_record(rising={3: 1.200, 4: 1.230})
+    assert ts.largest_shift(first, moved_search) == pytest.approx(0.009)
+    moved_stop = trip_record(stop=1.437)
+    assert ts.largest_shift(moved_stop, first) == pytest.approx(0.013)
+
+
+def test_largest_shift_needs_the_same_trips():
+    with pytest.raises(ts.MeasureError):
+        ts.largest_shift(trip_record(code=3), trip_record(code=4))
+    with pytest.raises(ts.MeasureError):
+        ts.largest_shift(trip_record(), trip_record(rises=(1.20,)))
+
+
+def test_script_rejects_unknown_arguments(tmp_path):
+    env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "none.sp"),
+               SIGNOFF_NETLIST=str(tmp_path / "none.sp"), SIGNOFF_DIR=str(tmp_path))
+    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "trim_search.py")
+    result = subprocess.run([sys.executable, script, "--rate"], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "vth_err_mv" not in result.stdout
+
+
+def test_ramp_passes_the_levels_in_order():
+    params = ts.ramp_params(1.10, 1.24, 0.98, 10.0)
+    assert params["t1"] < params["th"] < params["t2"] < params["t3"] < params["t4"]
+    assert params["v1"] == 1.10 and params["v2"] == params["v3"] == 1.24 and params["v4"] == 0.98
+    assert params["t2"] - params["th"] == pytest.approx(0.014)
+    assert params["t4"] - params["t3"] == pytest.approx(0.026)
