@@ -13,7 +13,7 @@ AT_ctrlpow := vdd=0.35
 AT_handback := vdd=0.30
 AT_stress := vdd=0.38
 
-BENCHES := settle effic effload start offleak ctrlpow handback stress wakeup detector ramp rampslow detstep ring pump devices
+BENCHES := settle effic effload start offleak ctrlpow handback stress wakeup detector detector_rate ramp rampslow detstep fall ring ringrun pump devices
 
 .PHONY: sim test pytest signoff devices-table loss crossings $(BENCHES)
 

@@ -97,7 +97,7 @@ the pending list.
 |---|---|
 | `make sim` | the main job: a cold start from 0 V at 0.30 V input, typical corner (wakeup bench) |
 | `make test` | the unit tests of the scripts, the pump core's layout, then `signoff run` on signoff/ccvd_pump.toml and signoff/cspump.toml |
-| `make BENCH CORNER=slow` | one bench at one corner while designing (settle, effic, effload, start, offleak, ctrlpow, handback, stress, wakeup, ring, pump, detector, ramp, rampslow, detstep, fall) |
+| `make BENCH CORNER=slow` | one bench at one corner while designing (settle, effic, effload, start, offleak, ctrlpow, handback, stress, wakeup, ring, pump, detector, ramp, rampslow, detstep, fall, detector_rate, ringrun) |
 | `make layout` | draws ccvd_pump with layout/ccvd_pump.tcl into build/layout |
 | `make layout-png` | redraws doc/ccvd_pump_layout.png from that layout |
 | `make loss` | the loss budget of doc/design.rst (outside sign-off) |
@@ -117,7 +117,7 @@ the pending list.
 | pwr_off | input | 1.2 V | high stops the pump; weak pull-down inside |
 | trim[2:0] | input, static | vstore | detector trim code, strapped to vstore or vss (pins trim2, trim1, trim0) |
 
-Code 4 (trim2 high) is the untrimmed centre code; trips rise with the code, about 24 mV a step.
+Code 4 (trim2 high) is the untrimmed centre code; trips rise with the code, about 22 mV a step.
 
 ## Blocks
 
@@ -126,7 +126,7 @@ Code 4 (trim2 high) is the untrimmed centre code; trips rise with the code, abou
 | ring7 | cells/ring7.sp | power-off header, pwr_off pull-down, stop buffer on vstore, boosted rail vb (first-stage switch, warm comparator, selector, stop switch), cold ring on vck, poly-biased starved warm ring on vb, tap select |
 | clkgen | cells/clkgen.sp | NOR windows for the phases and the boosted clocks from four ring taps, phase drivers (PMOS source on vck, gates on vb), k-clock drivers |
 | ccvd_pump | cells/ccvd_pump.sp | four CCVD stages with 50 pF MIM flying capacitors and bootstrapped switches, precharge diodes, output blocker with its catch-up comparator |
-| vdet | cells/vdet.sp | native-device reference, beta-multiplier bias, ratioed divider of dynamic-threshold units, v_ok and stop comparators with hysteresis, trim, start-up hold, pwr_off hold |
+| vdet | cells/vdet.sp | native-device reference, beta-multiplier bias, ratioed divider of dynamic-threshold units, v_ok and stop comparators with current hysteresis, trim, start-up hold, pwr_off hold |
 | cspump | cells/cspump.sp | wiring of the four blocks |
 
 The device table (doc/devices.rst) decided the device choices. In this PDK the short nfet_01v8_lvt
@@ -156,8 +156,10 @@ pump does not skip (scripts/whole.py).
 | wakeup | benches/wakeup.sp | cold start from 0 V at 0.30 V input | 317 s (tt) |
 | ring | benches/ring.sp | ring frequency, dead time, phase edges, chain delay, k nesting, header drop, held-ring, stopped and restart figures on the real pump (scripts/ring.py) | 297 s (slow, 0.30 V) |
 | pump | benches/pump.sp | the pump alone on ideal phases: output, efficiency, power-off and idle leakage | not in CI (no row) |
-| detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the ripple of 0.30 and 0.38 V input | 112 s a sample, 30 samples |
-| ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop delay | 2 s (detstep not run, see pending) |
+| detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the ripple of 0.30 and 0.38 V input, every ramp at 10 V/s | about 2 min a sample, 30 samples |
+| ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop's rising delay | 2 s |
+| fall | benches/fall.sp | falling trips at 0.1 V/s, v_ok and stop delays at 0.3 V/ms and 1 V/s, outputs below 1.0 V, detector current at 1.5 V | about 2 min a run, 33 runs |
+| detector_rate | scripts/trim_search.py --rate-check | the detector bench, then every ramp at half its rate on the same die | not in CI (no row) |
 
 The start bench takes 90% of the vin pin, which sags while the precharge diodes charge the stages,
 and also prints the time to 90% of the source step (first_edge_step_us) where it is reached.
