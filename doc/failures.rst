@@ -688,3 +688,16 @@ delay against its falling one, and one ring stage is 14.3% of the half period, s
 no margin for it. This is the third recorded attempt on the dead-time maximum, after the two starved
 dead-time stages of the first second-cut version (16.9% at slow) and the matched NOR windows (33.8%
 at fast).
+
+Store loss into ring7 while stopped
+-----------------------------------
+
+At ff 70 C and 0.35 V, with the store held at 1.45 V and stop high, the store lost 6.85 nA into the
+pump and the clock path, 4.27 nA of it into ring7, against 2 nA. Three changes were tried on the
+ring bench, each at that condition. Six L 20 devices in place of three in the chain that holds
+stop_gate low from vin, against which the stop buffer holds stop_gate up while stopped, gave 6.43 nA.
+Six in place of two in the pull-down of the warm comparator, whose PMOS is fully on while vstore is
+well above the first stage, gave 5.59 nA. The stop buffer at L 2 and the warm comparator's inverters
+at L 4, for their off current, gave 3.85 nA, of which ring7 takes 1.27 nA and the pump's blocker
+control and catch-up comparator 2.58 nA. The pump's share alone exceeds the budget, and the pump is
+drawn, so the row stays open at 3.85 nA.
