@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -8,6 +7,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import ring  # noqa: E402
 import waves  # noqa: E402
+
+import wavefiles  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "ring.py")
 
@@ -95,21 +96,11 @@ def make(delays=(0.30, 0.20, 0.25, 0.15), ramps=(0.20, 0.30, 0.25, 0.15), k1=(2,
 
 
 def write(path, w, names=ring.COLUMNS):
-    data = np.column_stack([w[name] for name in names])[::4]
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
+    return wavefiles.write_table(path, names, np.column_stack([w[name] for name in names])[::4])
 
 
 def run(path):
-    out = subprocess.run([sys.executable, SCRIPT, str(path)], capture_output=True, text=True)
-    figures = {}
-    for line in out.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return out.returncode, figures
+    return wavefiles.run_script(SCRIPT, path)
 
 
 def test_known_running_figures():
@@ -269,9 +260,4 @@ def test_running_only_on_a_short_run_fails(tmp_path):
 
 
 def run_running(path):
-    out = subprocess.run([sys.executable, SCRIPT, "running", str(path)], capture_output=True, text=True)
-    figures = {}
-    for line in out.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return out.returncode, figures
+    return wavefiles.run_script(SCRIPT, "running", path)

@@ -9,17 +9,13 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import waves  # noqa: E402
 import whole  # noqa: E402
 
+import wavefiles  # noqa: E402
+
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "whole.py")
 
 
 def write(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
+    return wavefiles.write_columns(path, columns)
 
 
 def square(time, period, duty, high):

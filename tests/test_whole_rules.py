@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -9,26 +8,17 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import waves  # noqa: E402
 import whole  # noqa: E402
 
+import wavefiles  # noqa: E402
+
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "whole.py")
 
 
 def write(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
+    return wavefiles.write_columns(path, columns)
 
 
 def run(path, bench):
-    out = subprocess.run([sys.executable, SCRIPT, bench, str(path)], capture_output=True, text=True)
-    figures = {}
-    for line in out.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return out.returncode, figures
+    return wavefiles.run_script(SCRIPT, bench, path)
 
 
 def test_burst_current_counts_only_the_running_part():
