@@ -64,7 +64,9 @@ crossings: layout
 # pump core layout, drawn by its Magic script into build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout layout-png
+# magic reads any .mag left in build/layout in place of the generated cells, so start empty
 layout:
+	rm -rf build/layout
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ccvd_pump.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	test -s build/layout/ccvd_pump.gds

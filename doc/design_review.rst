@@ -168,7 +168,8 @@ corners were then reviewed by working cases by hand from the device table and th
      - critical
      - The detector's outputs fall within a bounded delay of their falling trips and are held low while
        vstore is below about 1.0 V or the reference and bias have not started.
-     - fall bench rows, effload at 50 and 80 nA (rows load_vok_held, load_settled), effic (rows
+     - fall (rows fall_vok_low, fall_stop_low and their slow-ramp and mismatch rows, stop_fall_delay,
+       vok_fall_delay), effload at 50 and 80 nA (rows load_vok_held, load_settled), effic (rows
        vok_held_regulation, vok_held_regulation_slow)
    * - CR1
      - No final driver met the edge, leakage and body budgets together at both corners.
@@ -194,7 +195,7 @@ corners were then reviewed by working cases by hand from the device table and th
        about 130 us, where the first cut's stop path took nearly 1 ms.
      - major
      - A fast falling path in the detector and a restart from unpowered rails within the budget.
-     - effic at slow (row restart), fall bench (stop delay rows)
+     - effic at slow (row restart), fall (row stop_fall_delay)
    * - CR5
      - Boosting the bottom plates would lift the open-circuit output to 3.04 V at 0.38 V.
      - major

@@ -701,3 +701,11 @@ well above the first stage, gave 5.59 nA. The stop buffer at L 2 and the warm co
 at L 4, for their off current, gave 3.85 nA, of which ring7 takes 1.27 nA and the pump's blocker
 control and catch-up comparator 2.58 nA. The pump's share alone exceeds the budget, and the pump is
 drawn, so the row stays open at 3.85 nA.
+
+Stale cells in the layout folder
+--------------------------------
+
+A second ``make layout`` in a folder that still held the first run's cells let Magic load the old
+generated device cells in place of the new ones ("writing out-of-date timestamp"), and the GDS it
+wrote failed DRC in 106 rules and shorted vin to the substrate, so nothing could be extracted. The
+target now empties build/layout before it draws.
