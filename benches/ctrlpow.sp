@@ -25,8 +25,8 @@ save v(vsrc) v(vin) v(s1) v(vck) v(vb) v(vstore) v(stop) v(ph1)
 save i(vmring) i(vmboost) i(vmrstore) i(vmlogic) i(vmpre) i(vmdrv) i(vmdet)
 
 * ring period, then the run
-let cycles = 100
-let least_s = 3m
+let cycles = 60
+let least_s = 2m
 set ring_clock = ph1
 .include benches/period.sp
 

@@ -3,10 +3,10 @@
 * the trapezoidal rule rings on the detector's small logic nodes (doc/failures.rst)
 .option method=gear
 
-* the falling trips come from a first ramp at 0.1 V/s, where a delay of 100 us moves a
-* trip by 10 uV. each delay runs from vstore passing that trip to the output crossing
-* half of vstore.
-.param rate=0.1
+* the falling trips come from the 1 V/s ramp, where a delay of 100 us moves a trip by
+* 0.1 mV. each delay at 0.3 V/ms runs from vstore passing that trip to the output
+* crossing half of vstore.
+.param rate=1
 .param tdown={35m + 1.65/rate}
 
 * up to 1.65 V, past both rising trips at every corner and sample, down to 1.5 V for the
@@ -34,17 +34,13 @@ save v(vstore) v(v_ok) v(stop) i(vmdet)
 set okfall = -1
 set stfall = -1
 
-foreach rate 0.1 300 1
+foreach rate 1 300
   alterparam rate=$rate
   reset
   if $rate gt 100
     tran 1u 41.5m 0 2u
   else
-    * the first ramp stops at 1.05 V, past both falling trips
     let tstop = 35.5m + 1.65 / $rate
-    if $rate lt 0.5
-      let tstop = 35m + 0.6 / $rate
-    end
     tran 10u $&tstop 0 200u
   end
   let okrel = v(v_ok) - v(vstore) / 2
@@ -65,7 +61,18 @@ foreach rate 0.1 300 1
   meas tran okout when okrel=0 fall=1 from=35m
   meas tran stout when strel=0 fall=1 from=35m
   let ready = ready * (okout gt 0) * (stout gt 0)
-  if $rate lt 0.5
+  let tlow = -1
+  meas tran tlow when v(vstore)=1.0 fall=1 from=35m
+  let okabs = abs(v(v_ok))
+  let stabs = abs(v(stop))
+  let okmax = -1
+  let stmax = -1
+  if tlow gt 0
+    meas tran okmax max okabs from=tlow
+    meas tran stmax max stabs from=tlow
+  end
+  let ready = ready * (okmax gt -1) * (stmax gt -1)
+  if $rate lt 5
     let okfall = -1
     let stfall = -1
     meas tran okfall find v(vstore) at=okout
@@ -77,38 +84,25 @@ foreach rate 0.1 300 1
       echo "vok_fall_v = $okfall"
       echo "stop_fall_v = $stfall"
       echo "idd_na = $&idd_na"
+      echo "vok_low_slow_v = $&okmax"
+      echo "stop_low_slow_v = $&stmax"
     end
   else
-    * delays from the static trips, and the largest output excursions below 1.0 V
+    * delays from the static trips
     let okpass = -1
     let stpass = -1
-    let tlow = -1
-    meas tran okpass when v(vstore)=$okfall fall=1 from=35m
-    meas tran stpass when v(vstore)=$stfall fall=1 from=35m
-    meas tran tlow when v(vstore)=1.0 fall=1 from=35m
-    let okabs = abs(v(v_ok))
-    let stabs = abs(v(stop))
-    let okmax = -1
-    let stmax = -1
-    if tlow gt 0
-      meas tran okmax max okabs from=tlow
-      meas tran stmax max stabs from=tlow
+    if $okfall gt 0
+      meas tran okpass when v(vstore)=$okfall fall=1 from=35m
+      meas tran stpass when v(vstore)=$stfall fall=1 from=35m
     end
-    let ready = ready * (okpass gt 0) * (stpass gt 0) * (okmax gt -1) * (stmax gt -1)
+    let ready = ready * (okpass gt 0) * (stpass gt 0)
     if ready gt 0
       let okdelay = (okout - okpass) * 1e6
       let stdelay = (stout - stpass) * 1e6
-      if $rate gt 100
-        echo "vok_delay_us = $&okdelay"
-        echo "stop_delay_us = $&stdelay"
-        echo "vok_low_v = $&okmax"
-        echo "stop_low_v = $&stmax"
-      else
-        echo "vok_delay_slow_us = $&okdelay"
-        echo "stop_delay_slow_us = $&stdelay"
-        echo "vok_low_slow_v = $&okmax"
-        echo "stop_low_slow_v = $&stmax"
-      end
+      echo "vok_delay_us = $&okdelay"
+      echo "stop_delay_us = $&stdelay"
+      echo "vok_low_v = $&okmax"
+      echo "stop_low_v = $&stmax"
     end
   end
 end

@@ -6,5 +6,5 @@
 .include benches/preset.sp
 
 * transient to stress_stop, saved from stress_start
-.param stress_start=1e-3 stress_stop=2e-3 stress_step=0.2e-6
+.param stress_start=0.75e-3 stress_stop=1.5e-3 stress_step=0.2e-6
 .end

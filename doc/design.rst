@@ -547,9 +547,9 @@ code.
 
 The comparators' delays are taken separately by the fall bench (benches/fall.sp). vstore is driven
 through 1 kΩ onto 20 pF, brought up to 1.65 V so that v_ok and stop are both high, held at 1.5 V for
-the supply current, and ramped down to 0 V at three rates. The falling trips come from the ramp at
-0.1 V/s, where 100 us of delay moves a trip by 10 uV. A delay runs from vstore passing that trip, on
-the same sample, to the output crossing half of vstore at 0.3 V/ms and at 1 V/s.
+the supply current, and ramped down to 0 V at 1 V/s and at 0.3 V/ms. The falling trips come from the
+ramp at 1 V/s, where 100 us of delay moves a trip by 0.1 mV. A delay runs from vstore passing that
+trip, on the same sample, to the output crossing half of vstore at 0.3 V/ms.
 
 Figures
 ~~~~~~~
@@ -597,7 +597,7 @@ made by ``signoff sim signoff/cspump.toml detector_rate --corner tt,slow,fast -j
      - 1.5
      - 1.5
      - detector_rate
-   * - falling trips at 0.1 V/s, v_ok and stop (V)
+   * - falling trips at 0.1 V/s, v_ok and stop (V), as committed in e2fdc0f
      - 1.149, 1.444
      - 1.113, 1.400
      - 1.146, 1.447
@@ -668,5 +668,8 @@ to 7, 27 C). v_ok falls at least 56 mV below its rising trip and stop about 20 m
 v_ok's falling trip stays more than 200 mV under stop's and v_ok does not fall while the pump
 regulates.
 
-At 1 V/s a delay of 1 ms is 1 mV of vstore, which is within the settling of the static trip, so the
-1 V/s delays (vok_delay_slow_us and stop_delay_slow_us) scatter around zero and carry no row.
+The figures above were made on the detector as committed in e2fdc0f, with the falling trips from a
+third ramp at 0.1 V/s. Since then the pull-ups of both outputs and v_ok's pull-down draw from bias
+limiters (doc/failures.rst), the falling trips come from the 1 V/s ramp, and the detector bench's
+ripple follows the second cut's ring. The README's results table gives every row's figure from the
+CI run of the commit that it names.

@@ -709,3 +709,32 @@ A second ``make layout`` in a folder that still held the first run's cells let M
 generated device cells in place of the new ones ("writing out-of-date timestamp"), and the GDS it
 wrote failed DRC in 106 rules and shorted vin to the substrate, so nothing could be extracted. The
 target now empties build/layout before it draws.
+
+Detector crowbar on the pump's ripple
+-------------------------------------
+
+The second cut of the detector met every detector row on its own benches, which drive vstore from
+an ideal source. In the whole circuit at tt the store went up and down by 170 mV around v_ok's trip
+and then around stop's, v_ok fell 60 times in the effic run, stop never rose, and the control-power
+bench put 96 nW on the detector. Driving the detector alone with a 150 nA source into 20 pF, and then
+with the store's own waveform from the control-power run, showed two causes. okg rises slowly through
+its bias-limited load and drove v_ok's output gate without a limiter, which drew about 0.5 uA from
+the store on a fast ramp. In regulation the store sits at stop's trip, so stb rests between the rails
+and the output inverter's pull-up drew about 100 nA (122 nA on the store's waveform). v_ok's pull-down
+now passes a limiter of eight bias units, as stop's always did, and both outputs' pull-ups draw from
+a limiter of 32 units. On the store's waveform the detector then draws 4.6 nA.
+
+Detector bench ripple from the first cut's ring
+-----------------------------------------------
+
+The detector bench took its trips on a sawtooth at the first cut's clock, 40 kHz at 0.30 V and
+400 kHz at 0.38 V. The second cut's warm ring runs at about 10 kHz at ss 0 C and 0.30 V and 33 kHz at
+ff 70 C and 0.38 V (ring bench), and the bench now uses 10 and 35 kHz.
+
+Falling trips at 0.1 V/s
+------------------------
+
+The fall bench took its falling trips from a third ramp at 0.1 V/s, six seconds of simulated time,
+which made it one of the three longest benches of the sign-off run (33 runs). The detector bench
+shows that halving 10 V/s moves no trip by more than 1.5 mV, so the trips now come from the 1 V/s
+ramp that the bench runs anyway, and the third ramp is gone.

@@ -13,8 +13,9 @@ TEMPERATURES = (0, 27, 70)
 
 # the pump lifts the store by one packet C_f (5 vin - V) / (4 C_store) on every
 # clock edge and the load takes it back before the next, so the trips are taken
-# on a sawtooth of that height riding a slow mean ramp
-INPUTS = {0.30: 40e3, 0.38: 400e3}
+# on a sawtooth of that height riding a slow mean ramp, at the warm ring's clock
+# (ring bench: about 10 kHz at ss 0 C and 0.30 V, 33 kHz at ff 70 C and 0.38 V)
+INPUTS = {0.30: 10e3, 0.38: 35e3}
 FLY_CAP = 50e-12
 STORE_CAP = 1e-9
 

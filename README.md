@@ -158,7 +158,7 @@ pump does not skip (scripts/whole.py).
 | pump | benches/pump.sp | the pump alone on ideal phases: output, efficiency, power-off and idle leakage | not in CI (no row) |
 | detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the ripple of 0.30 and 0.38 V input, every ramp at 10 V/s | about 2 min a sample, 30 samples |
 | ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop's rising delay | 2 s |
-| fall | benches/fall.sp | falling trips at 0.1 V/s, v_ok and stop delays at 0.3 V/ms and 1 V/s, outputs below 1.0 V, detector current at 1.5 V | about 2 min a run, 33 runs |
+| fall | benches/fall.sp | falling trips at 1 V/s, v_ok and stop delays at 0.3 V/ms, outputs below 1.0 V at both rates, detector current at 1.5 V | about 1 min a run, 33 runs |
 | detector_rate | scripts/trim_search.py --rate-check | the detector bench, then every ramp at half its rate on the same die | not in CI (no row) |
 
 The start bench takes 90% of the vin pin, which sags while the precharge diodes charge the stages,
