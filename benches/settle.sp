@@ -13,7 +13,7 @@ save v(vsrc) v(vstore) v(v_ok) v(xdut.stop) v(xdut.ph1)
 
 * ring period, then the run
 let cycles = 60
-let least_s = 2m
+let least_s = 3m
 set ring_clock = xdut.ph1
 .include benches/period.sp
 

@@ -263,18 +263,15 @@ cw_stg stg vss 2f
 * unstarved, it drew about half a microampere from the store on a fast supply ramp
 xok_nn1 v_okb okg okn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xok_nn3 okn holdb okl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xok_bl okl bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ limiter
+xok_bl okl bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ limiter, as for stop
 xok_nn2 v_okb pwr_off vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xok_np1 okx pwr_off vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, pwr_off may sit below vstore
-xok_np2 v_okb okg okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xok_np3 v_okb holdb okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_np2 v_okb okg okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_np3 v_okb holdb okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xok_bk vstore v_okb sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds v_ok low through a supply edge
 * weak pull-up: below about 0.3 V the pmos leaks as much as the nmos drives at 70 c
 xok_on v_ok v_okb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* v_okb can rest between the rails while the comparator decides, so the pull-up draws
-* from a limiter of 32 bias units, not from vstore directly
-xok_ol okq bp vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32  $ limiter
-xok_op v_ok v_okb okq vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_op v_ok v_okb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stop output
 * stg rises slowly through the load, so the nmos it drives is starved against crowbar current
@@ -284,9 +281,9 @@ xst_bl stl bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.5
 xst_bp stb stg vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, its leakage must lose to the limiter at 70 c
 xst_bq stb holdb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xst_bk vstore stb sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds stop low through a supply edge
-xst_on stop stb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xst_on stop stb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, its off current must lose to the limiter at 70 c
 * in regulation vstore sits at the stop trip and stb between the rails, so the pull-up
-* draws from a limiter as for v_ok; unlimited it took about 100 nA from the store
+* draws from a limiter of 32 bias units; unlimited it took about 100 nA from the store
 xst_ol stq bp vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32  $ limiter
 xst_op stop stb stq vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, as for v_ok
 cw_stop stop vss 30f  $ route to ring7
