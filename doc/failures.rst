@@ -721,8 +721,13 @@ with the store's own waveform from the control-power run, showed two causes. okg
 its bias-limited load and drove v_ok's output gate without a limiter, which drew about 0.5 uA from
 the store on a fast ramp. In regulation the store sits at stop's trip, so stb rests between the rails
 and the output inverter's pull-up drew about 100 nA (122 nA on the store's waveform). v_ok's pull-down
-now passes a limiter of eight bias units, as stop's always did, and both outputs' pull-ups draw from
-a limiter of 32 units. On the store's waveform the detector then draws 4.6 nA.
+now passes a limiter of eight bias units, as stop's always did, with its pull-ups at L 2 so that
+their off current loses to it at ff 70 C, and stop's pull-up draws from a limiter of 32 units with a
+small output NMOS for the same reason. On the store's waveform the detector then draws 4.9 nA.
+Larger limiters on bn (32 and 128 units) loaded the bias line so much that v_ok rose 1.36 ms after
+a supply step at ss 0 C, or not at all, and a limiter on v_ok's pull-up left v_ok low at ff 70 C;
+both were taken out. The start-up delay at ss 0 C is now 802 us, against 599 us before the limiters
+(detstep, limit 1000 us).
 
 Detector bench ripple from the first cut's ring
 -----------------------------------------------
