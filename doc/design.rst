@@ -451,16 +451,17 @@ ring bench prints them for comparison.
 Limits and open items
 ~~~~~~~~~~~~~~~~~~~~~
 
-A start from a discharged store does not work. While vb equals vck the final pmos of each phase has
-its gate at its source, and at tt and ff 70 C it leaks more than the final nmos can pull down; the
-pump's switches, kicked by only about 0.25 V, do not lift s1 far enough to boost vb either. The
-ring bench therefore starts from the preset cascade. doc/failures.rst records the attempts.
+A start from a discharged store is slow. While vb equals vck the pump's switches are kicked by only
+about 0.3 V, and the store gains about 100 mV/ms on 20 pF until the warm ring takes over near 0.5 V
+(2.75 ms at tt and 0.30 V). The first stage then sits at 0.35 to 0.45 V, so the warm ring is slow
+and the store reaches 1.2 V only after about 11 ms (wakeup bench). The ring bench starts from the
+preset cascade for this reason.
 
 With the store high and s1 near 0 V, warm takes vb from s1 and the cold ring is cut, so the clock
 cannot start (0.05 V on s1 and vb at ff 70 C and 0.38 V). The dead times follow the warm ring's
-unequal rising and falling stage delays, and the phases sag by 12 to 28% of vck while the switches
-conduct, so the dead-time maximum, the k nesting and, at the slow corner, the ring frequency and the
-phase edge are missed (doc/failures.rst).
+rising and falling stage delays and the driver chain, and the phases sag by 12 to 28% of vck while
+the switches conduct, so the dead-time maximum, the k nesting and, at the slow corner, the ring
+frequency and the phase edge are missed (doc/failures.rst).
 
 Detector
 --------

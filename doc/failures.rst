@@ -743,3 +743,13 @@ The fall bench took its falling trips from a third ramp at 0.1 V/s, six seconds 
 which made it one of the three longest benches of the sign-off run (33 runs). The detector bench
 shows that halving 10 V/s moves no trip by more than 1.5 mV, so the trips now come from the 1 V/s
 ramp that the bench runs anyway, and the third ramp is gone.
+
+stop too slow behind its limiter
+--------------------------------
+
+With stop's pull-up drawing from 32 bias units, stop rose too slowly for the regulation loop: in the
+effic run at tt and 0.35 V, v_ok rose and held, but vstore reached 1.51 V and was still rising
+40 mV/ms at the end of 3 ms, so the pump never skipped and no efficiency figure was taken. The limit
+is the bias unit, a few picoamperes at tt, against the 75 fF of stop's output and route. Unlimited,
+the same output crowbarred about 100 nA in regulation. Not fixed: stop's output needs a stage that
+snaps through its mid-level (positive feedback), not a smaller current.
