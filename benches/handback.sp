@@ -1,8 +1,11 @@
 * handback: pwr_off high while the boost converter holds vstore, long enough for
 * the cascade to relax, then low; vstore's drop when the pump takes the store back
 
-.param pwroff_level={vhi} vin_start=0 handback_s=2m
+.param pwroff_level={vhi} vin_start=0
 .include benches/harness.sp
+
+* after the harness, whose default (no hand-back within the run) would otherwise win
+.param handback_s=2m
 .include benches/preset.sp
 
 * boost converter: holds vstore at 1.2 V through 100 ohm until it hands back

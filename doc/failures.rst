@@ -753,3 +753,11 @@ effic run at tt and 0.35 V, v_ok rose and held, but vstore reached 1.51 V and wa
 is the bias unit, a few picoamperes at tt, against the 75 fF of stop's output and route. Unlimited,
 the same output crowbarred about 100 nA in regulation. Not fixed: stop's output needs a stage that
 snaps through its mid-level (positive feedback), not a smaller current.
+
+Hand-back never happened
+------------------------
+
+The hand-back bench set handback_s before it included benches/harness.sp, whose own default (1 s)
+came later and won, because ngspice keeps the last definition of a parameter. pwr_off therefore never
+fell, and the bench's script stopped with "pwr_off never falls". The bench now sets handback_s after
+the harness, as benches/effload.sp does for the load.

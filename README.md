@@ -38,51 +38,83 @@ The model, the sequencer and its flow are not built yet.
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from the signoff run inside .ci/run on a fresh clone of commit 89c8955, 2026-12-20, 8 cores (spec check 1023 s, verdict SIGNOFF OPEN); every figure is from the schematic.
+Figures from make signoff on the cells and benches of commit b31a0b2 (integration worktree, 2026-12-21, 8 cores, spec check 2716 s, verdict SIGNOFF FAIL before signoff/pending was brought up to date; not yet the CI run of a clean clone).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Settled vstore at 0.30 V input, 25 nA, v_ok high | at least 1.27 | 0.87544 | V | slow vdd=0.3 | 0.87544 | 1.3335 | missed on the schematic |
-| v_ok rises at 0.30 V input (1 when it does) | at least 1 | 0 |  | fast vdd=0.3 | 0 | 1 | missed on the schematic |
-| v_ok falls after rising, at 0.30 V input (count) | at most 0 | 2 |  | slow vdd=0.3 | 0 | 2 | missed on the schematic |
-| vstore after a cold start from 0 V at 0.30 V input, 25 nA, typical | at least 1.27 | 1.3336 | V | tt vdd=0.3 | 1.3336 | 1.3336 | met on the schematic |
-| v_ok rises in a cold start from 0 V, typical (1 when it does) | at least 1 | 1 |  | tt vdd=0.3 | 1 | 1 | met on the schematic |
-| Efficiency at 0.35 V input and 25 nA, typical | at least 30 | 24.623 | % | tt vdd=0.35 | 24.623 | 24.623 | missed on the schematic |
-| Efficiency at 0.35 V input and 25 nA, slow, 0 and 70 C | at least 25 | 13.507 | % | slow temp=70 vdd=0.35 | 13.507 | 25.719 | missed on the schematic |
-| Efficiency at 0.35 V input and 25 nA, fast (reported) | no limit | 1.826 | % | fast vdd=0.35 | 1.826 | 1.826 | measured on the schematic (stretch) |
-| Efficiency at 0.35 V input and 25 nA, typical (stretch) | at least 45 | 24.623 | % | tt vdd=0.35 | 24.623 | 24.623 | missed on the schematic (stretch) |
-| v_ok rising threshold after a 27 C trim, worst distance from 1.20 V over 0 to 70 C and input | at most 50 | 43.389 | mV | slow sample 4 | 6.478 | 43.389 | met on the schematic |
-| v_ok hysteresis, least over 0 to 70 C and input | at least 40 | 46.082 | mV | fast sample 8 | 46.082 | 57.153 | met on the schematic |
-| v_ok hysteresis, greatest over 0 to 70 C and input | at most 90 | 120.2 | mV | slow sample 7 | 55.377 | 120.2 | missed on the schematic |
-| v_ok rising threshold before trim at 27 C, mean and 3 sigma (reported) | no limit | 1.1469 | V | tt, 3sigma of 10 samples | 1.1436 | 1.2693 | measured on the schematic (stretch) |
-| Highest v_ok while vstore ramps slowly from 0 to 1.0 V | at most 0.1 |  | V |  |  |  | not measured |
-| Highest v_ok while vstore ramps slowly from 0 to 1.0 V, mismatch at typical | at most 0.1 | 0.018037 | V | tt sample 4 | 0.0080092 | 0.018037 | met on the schematic |
-| v_ok delay after vstore steps from 0 to 1.30 V | at most 1000 |  | us |  |  |  | not measured |
-| Highest v_ok after vstore steps from 0 to 1.0 V | at most 0.1 |  | V |  |  |  | not measured |
-| First clock edge reaching 90% of vin after a step to 0.30 V | at most 100 | 34.516 | us | slow vdd=0.3 | 1.2195 | 34.516 | met on the schematic |
-| Input current magnitude, pwr_off high, 0.35 V input, vstore held at 1.2 V | at most 5 | 0.098154 | nA | fast vdd=0.35 | 0.098154 | 0.098154 | met on the schematic |
-| Ring, non-overlap logic and detector power at 0.35 V, no load | at most 30 | 6.5508 | nW | tt vdd=0.35 | 6.5508 | 6.5508 | met on the schematic |
-| Cold start from 0 V to v_ok, 1 nF storage, 0.30 V input (model) | at most 80 |  | ms |  |  |  | not measured |
-| Cold start from 0 V to v_ok, 1 nF storage, 0.30 V input (model, stretch) | at most 15 |  | ms |  |  |  | not measured (stretch) |
-| Settled vstore, model against transistors, 0.35 V input, 25 nA | at most 30 |  | mV |  |  |  | not measured |
-| Failed checks of the hand-over sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| Ring frequency on the loaded vck, 0.30 V input | at least 25 | 14.776 | kHz | slow vdd=0.3 | 14.776 | 14.776 | missed on the schematic |
-| Ring frequency at 0.38 V input | at most 10000 | 1012.2 | kHz | fast vdd=0.38 | 1012.2 | 1012.2 | met on the schematic |
-| Non-overlap dead time, least of both edges, share of the half period | at least 5 | 11.084 | % | fast | 11.084 | 30.772 | met on the schematic |
-| Peak vstore in regulation, 0.38 V input, 25 nA | at most 1.9 | 1.3352 | V | fast vdd=0.38 | 1.3352 | 1.3352 | met on the schematic |
-| v_ok while pwr_off is high and vstore is held at 1.2 V, falling trip above 1.2 V | at least 1 | 1.1985 | V | slow vdd=0.35 vhi=1.08 | 1.1985 | 1.1999 | met on the schematic |
-| Input current magnitude, pwr_off at 1.08 V, vstore held at 1.2 V | at most 5 | 0.097884 | nA | fast vdd=0.35 vhi=1.08 | 0.097884 | 0.097884 | met on the schematic |
-| v_ok rises as vstore ramps from 0 to 1.45 V in 80 ms (1 when it does) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| v_ok rises on the 80 ms ramp, mismatch at typical | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| Settle bench ends with its mean moving less than 2 mV between the last two windows (1 when it does) | at least 1 | 0 |  | slow vdd=0.3 | 0 | 1 | missed on the schematic |
-| Efficiency bench ends settled over whole regulation cycles (1 when it does) | at least 1 | 1 |  | tt vdd=0.35 | 1 | 1 | met on the schematic |
-| Wakeup bench ends settled (1 when it does) | at least 1 | 1 |  | tt vdd=0.3 | 1 | 1 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Settled vstore at 0.30 V input, 25 nA, v_ok high | at least 1.27 |  | V |  |  |  | not measured | extracted core |
+| v_ok rises at 0.30 V input (1 when it does) | at least 1 | 0 |  | slow vdd=0.3 | 0 | 1 | missed on the schematic | extracted core |
+| v_ok falls after rising, at 0.30 V input (count) | at most 0 | 12 |  | fast vdd=0.3 | 0 | 12 | missed on the schematic | extracted core |
+| vstore after a cold start from 0 V at 0.30 V input, 25 nA, typical | at least 1.27 |  | V |  |  |  | not measured | extracted core |
+| v_ok rises in a cold start from 0 V, typical (1 when it does) | at least 1 | 1 |  | tt vdd=0.3 | 1 | 1 | met on the schematic | extracted core |
+| Efficiency at 0.35 V input and 25 nA, typical | at least 30 |  | % |  |  |  | not measured | extracted core |
+| Efficiency at 0.35 V input and 25 nA, slow, 0 and 70 C | at least 25 |  | % |  |  |  | not measured | extracted core |
+| Efficiency at 0.35 V input and 25 nA, fast (reported) | no limit | 13.156 | % | fast vdd=0.35 | 13.156 | 13.156 | measured on the schematic (stretch) | extracted core |
+| Efficiency at 0.35 V input and 25 nA, typical (stretch) | at least 45 |  | % |  |  |  | not measured (stretch) | extracted core |
+| v_ok rising threshold after a 27 C trim, worst distance from 1.20 V over 0 to 70 C and input | at most 50 | 37.6 | mV | slow sample 8 | 5.847 | 37.6 | met on the schematic | schematic |
+| v_ok hysteresis, least over 0 to 70 C and input | at least 40 | 57.988 | mV | fast sample 8 | 57.988 | 73.782 | met on the schematic | schematic |
+| v_ok hysteresis, greatest over 0 to 70 C and input | at most 90 | 79.313 | mV | slow sample 10 | 66.266 | 79.313 | met on the schematic | schematic |
+| v_ok rising threshold before trim at 27 C, mean and 3 sigma (reported) | no limit | 1.1404 | V | tt, 3sigma of 10 samples | 1.1328 | 1.3052 | measured on the schematic (stretch) | schematic |
+| Highest v_ok while vstore ramps slowly from 0 to 1.0 V | at most 0.1 | 0.016505 | V | fast | 0.0030514 | 0.016505 | met on the schematic | schematic |
+| Highest v_ok while vstore ramps slowly from 0 to 1.0 V, mismatch at typical | at most 0.1 | 0.0037135 | V | tt sample 10 | 0.0025058 | 0.0037135 | met on the schematic | schematic |
+| v_ok delay after vstore steps from 0 to 1.30 V | at most 1000 | 801.6 | us | slow | 195.24 | 801.6 | met on the schematic | schematic |
+| Highest v_ok after vstore steps from 0 to 1.0 V | at most 0.1 | 0.021139 | V | slow | 0.01502 | 0.021139 | met on the schematic | schematic |
+| First clock edge reaching 90% of vin after a step to 0.30 V | at most 100 | 32.274 | us | slow vdd=0.3 | 6.6357 | 32.274 | met on the schematic | extracted core |
+| Input current magnitude, pwr_off high, 0.35 V input, vstore held at 1.2 V | at most 5 | 0.039479 | nA | fast vdd=0.35 | 0.039479 | 0.039479 | met on the schematic | extracted core |
+| Ring, non-overlap logic and detector power at 0.35 V, no load | at most 30 | 50.049 | nW | tt vdd=0.35 | 50.049 | 50.049 | missed on the schematic | extracted core |
+| Cold start from 0 V to v_ok, 1 nF storage, 0.30 V input (model) | at most 80 |  | ms |  |  |  | not measured | not built |
+| Cold start from 0 V to v_ok, 1 nF storage, 0.30 V input (model, stretch) | at most 15 |  | ms |  |  |  | not measured (stretch) | not built |
+| Settled vstore, model against transistors, 0.35 V input, 25 nA | at most 30 |  | mV |  |  |  | not measured | not built |
+| Failed checks of the hand-over sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured | not built |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured | not built |
+| Setup slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Setup slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured | not built |
+| Ring frequency on the loaded vck, 0.30 V input | at least 25 | 10.175 | kHz | slow | 10.175 | 10.175 | missed on the schematic | extracted core |
+| Ring frequency at 0.38 V input | at most 10000 | 33.477 | kHz | fast | 33.477 | 33.477 | met on the schematic | extracted core |
+| Non-overlap dead time, least of both edges, share of the half period | at least 5 | 16.158 | % | tt | 16.158 | 18.251 | met on the schematic | extracted core |
+| Non-overlap dead time, greatest of both edges, share of the half period | at most 15 | 23.346 | % | fast | 18.296 | 23.346 | missed on the schematic | extracted core |
+| Non-overlap dead time, least of both edges, mismatch at typical | at least 5 | 10.791 | % | tt sample 3 | 10.791 | 18.012 | met on the schematic | extracted core |
+| Non-overlap dead time, greatest of both edges, mismatch at typical | at most 15 | 21.09 | % | tt sample 2 | 16.93 | 21.09 | missed on the schematic | extracted core |
+| Phase edge, 10 to 90% of vck, share of the half period, 0.30 V input | at most 5 | 44.739 | % | slow | 44.739 | 44.739 | missed on the schematic | extracted core |
+| Delay from the tap edge that opens or closes a phase window to the phase edge, share of the half period, 0.30 V input | at most 5 | 14.831 | % | slow | 14.831 | 14.831 | missed on the schematic | extracted core |
+| Least margin of a boosted clock inside its phase's fully-high part, over the longest phase edge | at least 1 | -33.946 |  | fast | -33.946 | -0.83553 | missed on the schematic | extracted core |
+| Mean drop from vin to vck while the pump delivers into 1.4 V, 0.30 V input | at most 3 | 0.90939 | mV | slow | 0.90939 | 0.90939 | met on the schematic | extracted core |
+| Input current magnitude while stopped, vstore held at 1.45 V, 0.35 V input | at most 5 | 4.1928 | nA | fast temp=70 vdd=0.35 | 4.1928 | 4.1928 | met on the schematic | extracted core |
+| Current from vstore at 1.45 V into the pump and the clock path while stopped, 70 C | at most 2 | 3.8541 | nA | fast temp=70 vdd=0.35 | 0.25779 | 3.8541 | missed on the schematic | extracted core |
+| Input current while running into a store at 1.4 V, 0.30 V input | at most 2.5 |  | uA |  |  |  | not measured | extracted core |
+| Input current with the rails powered and the ring held, store at 1.4 V, 0.30 V input | at most 0.3 | 0.046062 | uA | fast vdd=0.3 | 0.046062 | 0.046062 | met on the schematic | extracted core |
+| First full phase edge after stop falls, from unpowered rails, 0.35 V input | at most 130 |  | us |  |  |  | not measured | extracted core |
+| ring7's net power (inputs less what it hands to clkgen) and the non-overlap logic's power from vlog, free-running on the pump | at most 8 | 15.324 | nW | tt | 15.324 | 15.324 | missed on the schematic | extracted core |
+| Peak vstore in regulation, 0.38 V input, 25 nA | at most 1.9 | 1.5679 | V | fast vdd=0.38 | 1.5679 | 1.5679 | met on the schematic | extracted core |
+| v_ok while pwr_off is high and vstore is held at 1.2 V, falling trip above 1.2 V | at least 1 | 1.2 | V | fast vdd=0.35 vhi=1.08 | 1.2 | 1.2 | met on the schematic | extracted core |
+| Input current magnitude, pwr_off at 1.08 V, vstore held at 1.2 V | at most 5 | 0.038628 | nA | fast vdd=0.35 vhi=1.08 | 0.038628 | 0.038628 | met on the schematic | extracted core |
+| v_ok rises as vstore ramps from 0 to 1.45 V in 80 ms (1 when it does) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
+| v_ok rises on the 80 ms ramp, mismatch at typical | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic |
+| Largest v_ok while vstore falls from 1.0 to 0 V at 0.3 V/ms | at most 0.1 | 0.016017 | V | fast | 0.0014334 | 0.016017 | met on the schematic | schematic |
+| Largest stop while vstore falls from 1.0 to 0 V at 0.3 V/ms | at most 0.1 | 0.014534 | V | fast | 0.0038674 | 0.014534 | met on the schematic | schematic |
+| Largest v_ok while vstore falls from 1.0 to 0 V at 1 V/s | at most 0.1 | 0.016401 | V | fast | 0.0026704 | 0.016401 | met on the schematic | schematic |
+| Largest stop while vstore falls from 1.0 to 0 V at 1 V/s | at most 0.1 | 0.030654 | V | slow | 0.010858 | 0.030654 | met on the schematic | schematic |
+| Largest v_ok while vstore falls from 1.0 to 0 V at 0.3 V/ms, mismatch | at most 0.1 | 0.018714 | V | fast sample 10 | 0.0012296 | 0.018714 | met on the schematic | schematic |
+| Largest stop while vstore falls from 1.0 to 0 V at 0.3 V/ms, mismatch | at most 0.1 | 0.015214 | V | fast sample 6 | 0.0027827 | 0.015214 | met on the schematic | schematic |
+| Largest v_ok while vstore falls from 1.0 to 0 V at 1 V/s, mismatch | at most 0.1 | 0.01911 | V | fast sample 10 | 0.0020623 | 0.01911 | met on the schematic | schematic |
+| Largest stop while vstore falls from 1.0 to 0 V at 1 V/s, mismatch | at most 0.1 | 0.033348 | V | slow sample 10 | 0.0072703 | 0.033348 | met on the schematic | schematic |
+| stop delay after vstore falls through stop's falling trip at 0.3 V/ms | at most 50 | 40.33 | us | tt | 19.55 | 40.33 | met on the schematic | schematic |
+| v_ok delay after vstore falls through v_ok's falling trip at 0.3 V/ms (200 us is 60 mV of vstore) | at most 200 | 100.08 | us | tt | 49.17 | 100.08 | met on the schematic | schematic |
+| Detector supply current, vstore held at 1.5 V, v_ok and stop high | at most 3 | 2.4824 | nA | tt | 2.4824 | 2.4824 | met on the schematic | schematic |
+| Settle bench ends with its mean moving less than 2 mV between the last two windows (1 when it does) | at least 1 |  |  |  |  |  | not measured | extracted core |
+| Efficiency bench ends settled over whole regulation cycles (1 when it does) | at least 1 | 0 |  | tt vdd=0.35 | 0 | 0 | missed on the schematic | extracted core |
+| Wakeup bench ends settled (1 when it does) | at least 1 | 0 |  | tt vdd=0.3 | 0 | 0 | missed on the schematic | extracted core |
+| vstore's drop when pwr_off falls after the cascade has relaxed, 20 pF store | at most 50 |  | mV |  |  |  | not measured | extracted core |
+| v_ok falls after the hand-back (count, reported) | no limit |  |  |  |  |  | not measured (stretch) | extracted core |
+| Largest voltage across any two terminals of any device, regulated run | at most 1.95 | 2.0281 | V | fast vdd=0.38 | 1.6649 | 2.0281 | missed on the schematic | extracted core |
+| Forward current of every MOS source and drain junction while the clock runs, regulated, ss 70 C | at most 20 | 0.96422 | nA | slow temp=70 vdd=0.35 | 0.96422 | 0.96422 | met on the schematic | extracted core |
+| v_ok falls after rising, in regulation at 0.35 V input (count) | at most 0 | 11 |  | fast vdd=0.35 | 0 | 11 | missed on the schematic | extracted core |
+| v_ok falls after rising, in regulation at 0.35 V input, slow, 0 and 70 C (count) | at most 0 | 1 |  | slow temp=0 vdd=0.35 | 0 | 1 | missed on the schematic | extracted core |
+| v_ok falls after rising at 0.35 V input with 50 and 80 nA load (count) | at most 0 | 0 |  | tt load=5e-08 vdd=0.35 | 0 | 0 | met on the schematic | extracted core |
+| Efficiency bench at 50 and 80 nA ends settled with v_ok high (1 when it does) | at least 1 | 0 |  | tt load=5e-08 vdd=0.35 | 0 | 0 | missed on the schematic | extracted core |
 
 <!-- end of results -->
 
@@ -104,7 +136,7 @@ the pending list.
 | `make crossings` | each block's shortest bench at the crossed corners of signoff/crossings.toml (outside sign-off) |
 | `make devices-table` | rewrites doc/devices.rst from the devices bench |
 
-`.ci/run` installs what CI needs into a virtual environment and calls `make test`. The whole run took about 22 minutes on 8 cores, most of it the slow-corner settle and effic runs; bench times are in the table of benches below.
+`.ci/run` installs what CI needs into a virtual environment and calls `make test`. The last whole sign-off run (make signoff on b31a0b2) took 46 minutes on 8 cores, over the 30 minutes that CI is meant to take: the cold start from 0 V (wakeup) alone runs 27 minutes, and the detector's mismatch benches take another 40 minutes of CPU. Bench times are in the table of benches below.
 
 ## Ports
 
@@ -146,19 +178,22 @@ output to its proportional share, and the detector's latches to the state that a
 periods, and ends on a settling test over whole regulation cycles, or whole clock cycles where the
 pump does not skip (scripts/whole.py).
 
-| Bench | Deck | Figures | Longest run in CI |
+| Bench | Deck | Figures | Longest run, b31a0b2 |
 |---|---|---|---|
-| settle | benches/settle.sp | settled vstore at 0.30 V, v_ok rise and falls, 300 periods | 616 s (slow) |
-| effic | benches/effic.sp | efficiency at 0.35 V and 25 nA over whole regulation cycles, peak vstore, 1500 periods | 847 s (slow, 0 C) |
-| start | benches/start.sp | first phase edge reaching 90% of the vin pin after the input step | 20 s (fast) |
-| offleak | benches/offleak.sp | input current and v_ok with pwr_off high and vstore held at 1.2 V | 2 s |
-| ctrlpow | benches/ctrlpow.sp | ring, non-overlap logic and detector power at 0.35 V with no load | 202 s (tt) |
-| wakeup | benches/wakeup.sp | cold start from 0 V at 0.30 V input | 317 s (tt) |
-| ring | benches/ring.sp | ring frequency, dead time, phase edges, chain delay, k nesting, header drop, held-ring, stopped and restart figures on the real pump (scripts/ring.py) | 297 s (slow, 0.30 V) |
-| pump | benches/pump.sp | the pump alone on ideal phases: output, efficiency, power-off and idle leakage | not in CI (no row) |
-| detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the ripple of 0.30 and 0.38 V input, every ramp at 10 V/s | about 2 min a sample, 30 samples |
-| ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop's rising delay | 2 s |
-| fall | benches/fall.sp | falling trips at 1 V/s, v_ok and stop delays at 0.3 V/ms, outputs below 1.0 V at both rates, detector current at 1.5 V | about 1 min a run, 33 runs |
+| settle | benches/settle.sp | settled vstore at 0.30 V, v_ok rise and falls, burst input current, 60 periods and 3 ms | 604 s (tt) |
+| effic | benches/effic.sp | efficiency at 0.35 V and 25 nA over whole cycles, peak vstore, restart after stop, 60 periods and 3 ms | 696 s (tt) |
+| effload | benches/effload.sp | the effic bench at 50 and 80 nA | 633 s (tt, 50 nA) |
+| start | benches/start.sp | first full phase edge after the input step | 50 s (fast) |
+| offleak | benches/offleak.sp | input current and v_ok with pwr_off high and vstore held at 1.2 V | 7 s |
+| ctrlpow | benches/ctrlpow.sp | ring, logic and detector power at 0.35 V with no load | 437 s (tt) |
+| handback | benches/handback.sp | vstore's drop when pwr_off falls after a long hand-over | 211 s (fast) |
+| stress | scripts/stress.py run (benches/stress.sp) | largest voltage across any device, junction forward bias and current | 335 s (tt) |
+| wakeup | benches/wakeup.sp | cold start from 0 V at 0.30 V input, 350 periods | 1650 s (tt) |
+| ring, ringrun | benches/ring.sp, ringrun.sp (scripts/ring.py) | ring frequency, dead time, edges, chain delay, k nesting, header drop, held, stopped and restart figures on the extracted pump; ringrun the running part for mismatch | 164 s, 118 s |
+| pump | benches/pump.sp | the extracted pump alone on driven phases (signoff/ccvd_pump.toml) | in the ccvd_pump run |
+| detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the pump's ripple, every ramp at 10 V/s | 139 s a sample, 30 samples |
+| ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop's rising delay | 59 s |
+| fall | benches/fall.sp | falling trips at 1 V/s, v_ok and stop delays at 0.3 V/ms, outputs below 1.0 V at both rates, detector current at 1.5 V | 67 s a run, 33 runs |
 | detector_rate | scripts/trim_search.py --rate-check | the detector bench, then every ramp at half its rate on the same die | not in CI (no row) |
 
 The start bench takes 90% of the vin pin, which sags while the precharge diodes charge the stages,
