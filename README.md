@@ -38,7 +38,7 @@ The model, the sequencer and its flow are not built yet.
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from make signoff on the cells and benches of commit b31a0b2 (integration worktree, 2026-12-21, 8 cores, spec check 2716 s, verdict SIGNOFF FAIL before signoff/pending was brought up to date; not yet the CI run of a clean clone).
+Figures from the signoff run inside .ci/run on a fresh clone of commit ffd76f4 with an empty HOME, 2026-12-21, 8 cores (whole CI 2177 s, spec check 2098 s, verdict SIGNOFF OPEN for cspump and SIGNOFF PASS for ccvd_pump).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -107,8 +107,8 @@ Figures from make signoff on the cells and benches of commit b31a0b2 (integratio
 | Settle bench ends with its mean moving less than 2 mV between the last two windows (1 when it does) | at least 1 |  |  |  |  |  | not measured | extracted core |
 | Efficiency bench ends settled over whole regulation cycles (1 when it does) | at least 1 | 0 |  | tt vdd=0.35 | 0 | 0 | missed on the schematic | extracted core |
 | Wakeup bench ends settled (1 when it does) | at least 1 | 0 |  | tt vdd=0.3 | 0 | 0 | missed on the schematic | extracted core |
-| vstore's drop when pwr_off falls after the cascade has relaxed, 20 pF store | at most 50 |  | mV |  |  |  | not measured | extracted core |
-| v_ok falls after the hand-back (count, reported) | no limit |  |  |  |  |  | not measured (stretch) | extracted core |
+| vstore's drop when pwr_off falls after the cascade has relaxed, 20 pF store | at most 50 | 169.09 | mV | fast vdd=0.3 | 169.09 | 169.09 | missed on the schematic | extracted core |
+| v_ok falls after the hand-back (count, reported) | no limit | 4 |  | fast vdd=0.3 | 4 | 4 | measured on the schematic (stretch) | extracted core |
 | Largest voltage across any two terminals of any device, regulated run | at most 1.95 | 2.0281 | V | fast vdd=0.38 | 1.6649 | 2.0281 | missed on the schematic | extracted core |
 | Forward current of every MOS source and drain junction while the clock runs, regulated, ss 70 C | at most 20 | 0.96422 | nA | slow temp=70 vdd=0.35 | 0.96422 | 0.96422 | met on the schematic | extracted core |
 | v_ok falls after rising, in regulation at 0.35 V input (count) | at most 0 | 11 |  | fast vdd=0.35 | 0 | 11 | missed on the schematic | extracted core |
@@ -136,7 +136,7 @@ the pending list.
 | `make crossings` | each block's shortest bench at the crossed corners of signoff/crossings.toml (outside sign-off) |
 | `make devices-table` | rewrites doc/devices.rst from the devices bench |
 
-`.ci/run` installs what CI needs into a virtual environment and calls `make test`. The last whole sign-off run (make signoff on b31a0b2) took 46 minutes on 8 cores, over the 30 minutes that CI is meant to take: the cold start from 0 V (wakeup) alone runs 27 minutes, and the detector's mismatch benches take another 40 minutes of CPU. Bench times are in the table of benches below.
+`.ci/run` installs what CI needs into a virtual environment and calls `make test`. On a fresh clone of ffd76f4 with an empty HOME it passed in 36 minutes on 8 cores, over the 30 minutes that CI is meant to take: the cold start from 0 V (wakeup) alone runs 27 minutes, and the detector's mismatch benches take another 40 minutes of CPU. Bench times are in the table of benches below.
 
 ## Ports
 
