@@ -288,10 +288,14 @@ def restart(w, stopped):
     return {"restart_us": 1e6 * (edge - stopped[1])}
 
 
-def figures(w):
+def check_columns(w):
     missing = [name for name in COLUMNS if name not in w]
     if missing:
         raise waves.WaveError(f"no column {', '.join(missing)}")
+
+
+def figures(w):
+    check_columns(w)
     held = interval(w["time"], w["iprobe"], "the ring hold")
     stopped = interval(w["time"], w["stop"], "stop")
     if stopped[0] < held[1]:
@@ -309,9 +313,7 @@ def figures(w):
 
 
 def running_only(w):
-    missing = [name for name in COLUMNS if name not in w]
-    if missing:
-        raise waves.WaveError(f"no column {', '.join(missing)}")
+    check_columns(w)
     end = float(w["time"][-1])
     return running(w, (end, end))
 
