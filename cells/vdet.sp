@@ -252,39 +252,42 @@ xst_h sth bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xst_hs stp stg sth vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ plain vt: off, it must not leak the step at 70 c
 * second stage
 xst_gn stg stp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xst_gl stg bp vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ load
+xst_gl stg bp vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  $ load, sets how soon stop follows a rising store
 xst_gc stg hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ held at below
 cw_stp stp vss 2f
 cw_stm stm vss 2f
 cw_stg stg vss 2f
 
 * v_ok, held high by pwr_off
-* okg rises slowly through its load, so the nmos it drives is starved as in the stop output;
-* unstarved, it drew about half a microampere from the store on a fast supply ramp
+* okg and stg move slowly through their bias-limited loads, so each drives a gate whose
+* opposite device is limited: the nmos pulls down at once from a low threshold, and the
+* pull-up, on a fall of the store only, draws from a limiter of 32 units
 xok_nn1 v_okb okg okn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xok_nn3 okn holdb okl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xok_bl okl bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ limiter, as for stop
+xok_nn3 okn holdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xok_nn2 v_okb pwr_off vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xok_np1 okx pwr_off vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, pwr_off may sit below vstore
-xok_np2 v_okb okg okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xok_np3 v_okb holdb okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_bl oky bp vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ limiter, short: its gate area loads the bias line
+xok_np1 okx pwr_off oky vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, pwr_off may sit below vstore
+xok_np2 v_okb okg okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: holds v_okb at vstore where the bias has gone
+xok_np3 v_okb holdb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ past the limiter: while held, vstore is low and the bias gone
 xok_bk vstore v_okb sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds v_ok low through a supply edge
 * weak pull-up: below about 0.3 V the pmos leaks as much as the nmos drives at 70 c
 xok_on v_ok v_okb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xok_op v_ok v_okb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * stop output
-* stg rises slowly through the load, so the nmos it drives is starved against crowbar current
-xst_bn stb stg stn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xst_bh stn holdb stl vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xst_bl stl bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8  $ limiter
-xst_bp stb stg vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, its leakage must lose to the limiter at 70 c
+* stop rises when stg passes the threshold of a small nmos, so its rise does not wait for
+* a bias-limited slew; the pull-up of stb, used when the store falls, and the pull-down
+* of stop, which stb drives while it rises slowly, draw from limiters, so neither
+* inverter passes more than its limiter while its input sits between the rails
+xst_bn stb stg stn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, stg's load is slow
+xst_bh stn holdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xst_bl stl bp vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ limiter, short, as for v_ok
+xst_bp stb stg stl vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ plain vt: off while stg sits a little under vstore
 xst_bq stb holdb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xst_bk vstore stb sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds stop low through a supply edge
-xst_on stop stb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, its off current must lose to the limiter at 70 c
-* in regulation vstore sits at the stop trip and stb between the rails, so the pull-up
-* draws from a limiter of 32 bias units; unlimited it took about 100 nA from the store
-xst_ol stq bp vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32  $ limiter
-xst_op stop stb stq vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up, as for v_ok
+xst_op stop stb vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives the route at once
+xst_on stop stb sto vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst_ol sto bn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ limiter, short, as for v_ok
+xst_oh stop hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds stop low on a supply step, before the bias has come up
 cw_stop stop vss 30f  $ route to ring7
 .ends
