@@ -749,10 +749,25 @@ stop too slow behind its limiter
 
 With stop's pull-up drawing from 32 bias units, stop rose too slowly for the regulation loop: in the
 effic run at tt and 0.35 V, v_ok rose and held, but vstore reached 1.51 V and was still rising
-40 mV/ms at the end of 3 ms, so the pump never skipped and no efficiency figure was taken. The limit
-is the bias unit, a few picoamperes at tt, against the 75 fF of stop's output and route. Unlimited,
-the same output crowbarred about 100 nA in regulation. Not fixed: stop's output needs a stage that
-snaps through its mid-level (positive feedback), not a smaller current.
+40 mV/ms at the end of 3 ms, so the pump never skipped and no efficiency figure was taken. The second
+stage's output had to climb nearly to vstore through a load of four bias units before the limited
+inverter after it switched, and each stage after it slewed at its limiter's current. In the detector
+step bench (vstore from 1.38 to 1.52 V) stop rose 162 us after the step at tt (detstep at tt on the
+cells of 9e6b4a7).
+
+Fix: the second stage (now eight units) drives a small nmos that pulls the next node down once it
+passes that nmos's threshold, and stop's final pmos pulls up at once; the slow edges, the pull-up of
+the inner node and stop's pull-down, draw from limiters. v_ok's output stage is built the same way.
+The same step now lifts stop after 12.7 us at tt (detstep at tt on 7c09d57), and the effic run at tt, 0.35 V regulates: vstore
+settles at 1.416 V between 1.42 and 1.47 V with v_ok high (``signoff sim signoff/cspump.toml effic
+--corner tt`` on commit 7c09d57).
+
+The first limiters of this fix, in a version that was not committed, were 32 and 64 unit devices, 128 and 256 um² of gate on the bias lines,
+and v_ok rose 796 us after a step to 1.30 V at tt against 498 us before; as short devices of the same
+W/L they load the bias lines about twenty times less, and v_ok rises after 280 us. A limiter in v_ok's
+inner pull-up also left that node at 40% of vstore below about 0.2 V, where the bias has gone, and in
+one mismatch sample of the fall bench v_ok rose to 0.35 V at 1 V/s while hold switched; the pull-up
+on hold now bypasses the limiter, and that sample reads 0.01 V.
 
 Hand-back never happened
 ------------------------
