@@ -759,7 +759,7 @@ Fix: the second stage (now eight units) drives a small nmos that pulls the next 
 passes that nmos's threshold, and stop's final pmos pulls up at once; the slow edges, the pull-up of
 the inner node and stop's pull-down, draw from limiters. v_ok's output stage is built the same way.
 The same step now lifts stop after 12.7 us at tt (detstep at tt on 7c09d57), and the effic run at tt, 0.35 V regulates: vstore
-settles at 1.416 V between 1.42 and 1.47 V with v_ok high (``signoff sim signoff/cspump.toml effic
+settles at 1.416 V with v_ok high (``signoff sim signoff/cspump.toml effic
 --corner tt`` on commit 7c09d57).
 
 The first limiters of this fix, in a version that was not committed, were 32 and 64 unit devices, 128 and 256 um² of gate on the bias lines,
