@@ -86,7 +86,10 @@ xho_l hn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xho_p hold sub vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, its leakage must lose to the limiter at 70 c
 xho_c vstore hold sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ a supply edge lifts hold at once
 xho_bn holdb hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xho_bp holdb hold vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold falls slowly, so holdb's pull-up draws from a limiter; without it the inverter passed
+* up to 0.9 uA for some tens of microseconds each time the detector came up
+xho_bl hbl bp vstore vstore sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ limiter, 8 units' w/l
+xho_bp holdb hold hbl vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xho_bc holdb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * divider
@@ -270,9 +273,13 @@ xok_np1 okx pwr_off oky vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 
 xok_np2 v_okb okg okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: holds v_okb at vstore where the bias has gone
 xok_np3 v_okb holdb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ past the limiter: while held, vstore is low and the bias gone
 xok_bk vstore v_okb sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds v_ok low through a supply edge
-* weak pull-up: below about 0.3 V the pmos leaks as much as the nmos drives at 70 c
-xok_on v_ok v_okb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xok_op v_ok v_okb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* as stop: v_okb falls at once and the pmos lifts v_ok; v_okb rises behind its limiter,
+* so the pull-down is limited too. unlimited, this inverter passed up to a microampere
+* for the tens of microseconds of that rise
+xok_op v_ok v_okb vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_on v_ok v_okb oko vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xok_ol oko bn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ limiter, as for stop
+xok_oh v_ok hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds v_ok low where the bias has gone
 
 * stop output
 * stop rises when stg passes the threshold of a small nmos, so its rise does not wait for

@@ -524,11 +524,12 @@ at stop's trip all through regulation, so each output stage is built so that no 
 more than a limiter while its input sits between the rails. The second stage drives a small nmos
 that pulls the next node down at once as soon as it passes that nmos's threshold, some tenths of a
 volt; that node's pull-up, used only when the store falls, draws from a short pmos limiter on the
-bias, 32 units' worth. stop's final inverter pulls up at once, and its pull-down,
-which follows that slow pull-up, passes an nmos limiter on the bias, 64 units' worth. A rising store therefore lifts
-stop within about one clock edge, while neither output passes more than its limiter's current on a
-slow edge. The limiters are short devices of that W/L, because 128 to 256 um²
-of unit gates loaded the bias lines and slowed the start-up (doc/failures.rst).
+bias, 32 units' worth. The final inverters of v_ok and stop pull up at once, and their pull-downs,
+which follow that slow pull-up, pass an nmos limiter on the bias, 64 units' worth. A rising store
+therefore lifts stop within about one clock edge, while neither output passes more than its
+limiter's current on a slow edge. The limiters are short devices of that W/L, because 128 to 256 um²
+of unit gates loaded the bias lines and slowed the start-up (doc/failures.rst). holdb, which follows
+the slowly falling hold, pulls up through a limiter of eight units' W/L for the same reason.
 
 **Start-up and low supply.** The flag su compares a quarter of the reference current with a copy of
 the diode, and is high until vref is within about n·Ut·ln2 of its level. While su is high, vref is
@@ -536,9 +537,9 @@ pulled up from vstore so that it settles from above, and the bias is kicked. The
 su and falls some tens of microseconds after it, through a bias-limited nmos. While hold is high,
 both second stages are clamped low and both output stages are gated low. A series nmos on a divider
 tap raises su again when vstore falls below about half a volt. While hold is high, v_ok's inner node
-is pulled up from vstore past its limiter, and stop is pulled down by an nmos on hold, so at very low
-vstore, where the reference and the bias have gone, the outputs still sit near vss. v_ok's output
-inverter keeps its weak L 4 pull-up. A discharged store therefore never holds the clock.
+is pulled up from vstore past its limiter, and v_ok and stop are each pulled down by an nmos on hold,
+so at very low vstore, where the reference and the bias have gone, the outputs still sit near vss. A
+discharged store therefore never holds the clock.
 
 **Power-off hold.** While pwr_off is high, v_ok is held high, because the boost converter may hold
 vstore at 1.2 V, below the falling trip of a legal die. The pmos that pwr_off cuts is L 2, since

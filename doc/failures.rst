@@ -769,6 +769,18 @@ inner pull-up also left that node at 40% of vstore below about 0.2 V, where the 
 one mismatch sample of the fall bench v_ok rose to 0.35 V at 1 V/s while hold switched; the pull-up
 on hold now bypasses the limiter, and that sample reads 0.01 V.
 
+Detector start-up drew a microampere
+------------------------------------
+
+hold falls slowly through its bias-limited pull-down, by design, and drove the plain inverter that
+makes holdb. On a step of vstore to 1.30 V at tt that inverter passed up to 0.87 uA for about 60 us,
+some 25 pC, which would take more than a volt from a 20 pF store each time the detector comes up.
+v_ok's final inverter did the same on every fall of v_ok, because its inner node now rises behind a
+limiter. Both found with a scratch deck that holds vstore with a source and reads each device's id.
+Fix: holdb's pull-up draws from a limiter of eight units' W/L, and v_ok's final inverter is built as
+stop's, with its pull-down behind a limiter and an nmos on hold. The detector's start-up delay in the
+detstep bench at tt moved from 280 to 329 us.
+
 Hand-back never happened
 ------------------------
 
