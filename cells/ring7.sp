@@ -24,8 +24,10 @@ xdec vck vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=8 m=8
 * stop buffer on vstore
 * Long devices keep its loss from vstore small while stopped. stop_gate is held low
 * from vin while vstore is still discharged, so that the clock starts.
-xsb1p stop_n stop vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb1n stop_n stop vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* plain vt at the input: its two thresholds add up to more than vstore, so a slow edge on
+* stop passes through it with little current
+xsb1p stop_n stop vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsb1n stop_n stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsb2p stop_gate stop_n vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsb2n stop_gate stop_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * six l 20 in series: while stopped the buffer holds stop_gate up against this chain

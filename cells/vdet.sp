@@ -273,28 +273,26 @@ xok_np1 okx pwr_off oky vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 
 xok_np2 v_okb okg okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: holds v_okb at vstore where the bias has gone
 xok_np3 v_okb holdb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ past the limiter: while held, vstore is low and the bias gone
 xok_bk vstore v_okb sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds v_ok low through a supply edge
-* as stop: v_okb falls at once and the pmos lifts v_ok; v_okb rises behind its limiter,
-* so the pull-down is limited too. unlimited, this inverter passed up to a microampere
-* for the tens of microseconds of that rise
+* as stop: v_okb falls at once and the plain pmos lifts v_ok. the plain pmos is off
+* before v_okb reaches much past the lvt nmos's threshold, so the two overlap only
+* over some tenths of a volt of v_okb's limited rise
 xok_op v_ok v_okb vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xok_on v_ok v_okb oko vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xok_ol oko bn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ limiter, as for stop
+xok_on v_ok v_okb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xok_oh v_ok hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds v_ok low where the bias has gone
 
 * stop output
 * stop rises when stg passes the threshold of a small nmos, so its rise does not wait for
-* a bias-limited slew; the pull-up of stb, used when the store falls, and the pull-down
-* of stop, which stb drives while it rises slowly, draw from limiters, so neither
-* inverter passes more than its limiter while its input sits between the rails
+* a bias-limited slew; the pull-up of stb, used when the store falls, draws from a
+* limiter, so that inverter passes no more than the limiter while stg sits between the
+* rails. stb carries no capacitor, so it crosses the final inverter's overlap, plain pmos
+* against lvt nmos, in well under a microsecond, and stop falls as fast as it rises
 xst_bn stb stg stn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small, stg's load is slow
 xst_bh stn holdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xst_bl stl bp vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ limiter, short, as for v_ok
 xst_bp stb stg stl vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ plain vt: off while stg sits a little under vstore
 xst_bq stb holdb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xst_bk vstore stb sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds stop low through a supply edge
 xst_op stop stb vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives the route at once
-xst_on stop stb sto vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xst_ol sto bn vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ limiter, short, as for v_ok
+xst_on stop stb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xst_oh stop hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds stop low on a supply step, before the bias has come up
 cw_stop stop vss 30f  $ route to ring7
 .ends

@@ -781,6 +781,24 @@ Fix: holdb's pull-up draws from a limiter of eight units' W/L, and v_ok's final 
 stop's, with its pull-down behind a limiter and an nmos on hold. The detector's start-up delay in the
 detstep bench at tt moved from 280 to 329 us.
 
+stop's slow fall crowbarred its loads
+-------------------------------------
+
+With stop's pull-down behind a limiter of 64 units (about 5 nA at tt), stop took about 13 us to fall,
+and the stop inverters of ring7 and of the pump, lvt devices at L 2 and L 1, conducted up to 2.6 uA
+while it passed their thresholds. In the effic run at tt and 0.35 V vstore dropped by up to 140 mV
+at each fall of stop, about 3 pC a regulation cycle, besides 47 mV at each rise (the charge of ring7's
+stop_gate). A scratch deck that drives the detector's store with a current gated by stop, with both
+inverters as loads, read 18 nA into the loads on average. A limiter five times larger cut that to
+6.5 nA but loaded the bias and slowed v_ok's start-up to 443 us.
+
+Fix: stb carries no capacitor and stop's final nmos is unlimited, so stb crosses that inverter's
+overlap, a plain pmos against an lvt nmos, in well under a microsecond; hold keeps stop low on a
+supply step, which was the capacitor's task. ring7's stop buffer takes stop on plain-vt devices, whose
+thresholds add up to more than vstore. An lvt inverter at L 1 and 1.45 V passes 1.6 uA at its
+threshold at tt and a plain-vt one 50 nA (DC sweep). The loads' mean current in the scratch deck
+fell to 0.3 nA at tt. v_ok's final nmos lost its limiter the same way.
+
 Hand-back never happened
 ------------------------
 
