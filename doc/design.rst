@@ -520,16 +520,18 @@ and 2/32 for stop. Because it is a ratio of like devices and acts at once, it do
 bias or the ramp rate.
 
 **Output stages.** The second stages rise slowly through their bias-limited loads, and the store sits
-at stop's trip all through regulation, so each output stage is built so that no inverter conducts
-more than a limiter while its input sits between the rails. The second stage drives a small nmos
-that pulls the next node down at once as soon as it passes that nmos's threshold, some tenths of a
-volt; that node's pull-up, used only when the store falls, draws from a short pmos limiter on the
-bias, 32 units' worth. The final inverters of v_ok and stop pull up at once, and their pull-downs,
-which follow that slow pull-up, pass an nmos limiter on the bias, 64 units' worth. A rising store
-therefore lifts stop within about one clock edge, while neither output passes more than its
-limiter's current on a slow edge. The limiters are short devices of that W/L, because 128 to 256 um²
-of unit gates loaded the bias lines and slowed the start-up (doc/failures.rst). holdb, which follows
-the slowly falling hold, pulls up through a limiter of eight units' W/L for the same reason.
+at stop's trip all through regulation, so no inverter may conduct freely while its input sits
+between the rails. The second stage drives a small lvt nmos that pulls the next node (stb, v_okb)
+down at once as soon as it passes that nmos's threshold, some tenths of a volt; that node's pull-up,
+used only when the store falls, draws from a short pmos limiter on the bias, 32 units' worth, so
+that inverter passes no more than the limiter. The final inverters pair a plain-vt pmos with an lvt
+nmos. stb carries no capacitor and crosses their overlap in well under a microsecond, so stop rises
+within about one clock edge of the store passing its trip and falls as fast, and the stop inverters
+in ring7 and the pump, which see every edge of stop, pass little current (doc/failures.rst). v_okb
+keeps a capacitor to vstore that holds v_ok low through a supply edge; v_ok falls only in a
+brown-out. The limiter is a short device of that W/L, because 128 to 256 um² of unit gates loaded
+the bias lines and slowed the start-up. holdb, which follows the slowly falling hold, pulls up
+through a limiter of eight units' W/L for the same reason.
 
 **Start-up and low supply.** The flag su compares a quarter of the reference current with a copy of
 the diode, and is high until vref is within about n·Ut·ln2 of its level. While su is high, vref is
