@@ -34,7 +34,7 @@ pytest:
 signoff: layout
 	signoff run signoff/ccvd_pump.toml -j 1 > build/ccvd_pump.signoff.log 2>&1 & core=$$!; \
 	status=0; \
-	signoff run $(CONFIG) -j 7 || status=1; \
+	signoff run $(CONFIG) -j 8 || status=1; \
 	wait $$core || status=1; \
 	cat build/ccvd_pump.signoff.log; \
 	exit $$status
