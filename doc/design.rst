@@ -686,9 +686,9 @@ v_ok's falling trip stays more than 200 mV under stop's and v_ok does not fall w
 regulates.
 
 The figures above were made on the detector as committed in e2fdc0f, with the falling trips from a
-third ramp at 0.1 V/s. Since then the pull-ups of both outputs and v_ok's pull-down draw from bias
-limiters (doc/failures.rst), the falling trips come from the 1 V/s ramp, and the detector bench's
-ripple follows the second cut's ring. The README's results table gives every row's figure from the
+third ramp at 0.1 V/s. Since then the output stages have been rebuilt twice (Output stages above and
+doc/failures.rst), holdb pulls up through a limiter, the falling trips come from the 1 V/s ramp, and
+the detector bench's ripple follows the second cut's ring. The README's results table gives every row's figure from the
 CI run of the commit that it names.
 
 Crossings
