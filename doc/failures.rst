@@ -700,7 +700,16 @@ Six in place of two in the pull-down of the warm comparator, whose PMOS is fully
 well above the first stage, gave 5.59 nA. The stop buffer at L 2 and the warm comparator's inverters
 at L 4, for their off current, gave 3.85 nA, of which ring7 takes 1.27 nA and the pump's blocker
 control and catch-up comparator 2.58 nA. The pump's share alone exceeds the budget, and the pump is
-drawn, so the row stays open at 3.85 nA.
+drawn, so the row stays open at 3.85 nA. A fourth change, ring7's stop buffer on plain-vt devices for
+stop's edges (below), gave 3.54 nA in the sign-off run of e2bee77.
+
+Loss script refused multiplied devices
+--------------------------------------
+
+scripts/loss.py refused any MOS with m other than 1, and ring7's bias diodes became m=6 after the loss
+tables were made, so ``make loss`` stopped before its first run. A deck with an m=1 and an m=6 device
+at the same bias showed that ngspice's device probes already carry the multiplier (six times the ibs
+and id), so the script now takes any whole m as one probe and refuses a garbled one.
 
 Stale cells in the layout folder
 --------------------------------

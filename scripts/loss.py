@@ -107,8 +107,14 @@ def mos_devices(text, cell, prefix="", nodes=None):
             params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             if len(terminals) != 4:
                 raise LossError(f"{name}: a MOS needs four terminals")
-            if float(params.get("m", 1)) != 1:
-                raise LossError(f"{name}: m other than 1 is not handled")
+            # ngspice's device probes already carry the instance multiplier (an m=6 device reads
+            # six times the ibs and id of an m=1 one), so m needs no factor here
+            try:
+                multiplier = float(params.get("m", 1))
+            except ValueError:
+                raise LossError(f"{name}: m={params['m']} is not a number") from None
+            if multiplier <= 0 or multiplier != int(multiplier):
+                raise LossError(f"{name}: m={params['m']} is not a whole number of devices")
             drain, gate, source, body = terminals
             devices.append({"name": name, "model": model, "type": "n" if "__nfet_" in model else "p",
                             "drain": drain, "gate": gate, "source": source, "body": body})

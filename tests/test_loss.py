@@ -51,9 +51,12 @@ def test_devices_and_blocks_from_the_netlists():
     assert loss.block_instances(wiring) == [("xring", "pair"), ("xpump", "pair")]
 
 
-def test_a_multiplied_device_or_a_missing_cell_is_refused():
-    with pytest.raises(loss.LossError):
-        loss.mos_devices(".subckt one d\nxn1 d g s g sky130_fd_pr__nfet_01v8_lvt l=1 w=1 m=2\n.ends\n", "one")
+def test_a_multiplied_device_is_one_probe_and_a_garbled_m_or_a_missing_cell_is_refused():
+    one = loss.mos_devices(".subckt one d\nxn1 d g s g sky130_fd_pr__nfet_01v8_lvt l=1 w=1 m=6\n.ends\n", "one")
+    assert [d["name"] for d in one] == ["xn1"]
+    for garbled in ("m=two", "m=0", "m=1.5"):
+        with pytest.raises(loss.LossError):
+            loss.mos_devices(f".subckt one d\nxn1 d g s g sky130_fd_pr__nfet_01v8_lvt l=1 w=1 {garbled}\n.ends\n", "one")
     with pytest.raises(loss.LossError):
         loss.mos_devices(CELL, "pairs")
     with pytest.raises(loss.LossError):
