@@ -239,30 +239,29 @@ The ctrlpow bench (benches/ctrlpow.sp) runs the four blocks as in the top cell w
 preset cascade, with the clock path's branches and the detector on the ammeters of
 benches/clock_meters.sp. Its figures are means over the last regulation cycle, from one rise of stop
 past 80% of vstore to the next. ring7's power is its input from vin, s1 and vstore less what it passes
-to clkgen on vck and vb. The figures below were made by
-``signoff sim signoff/cspump.toml ctrlpow --corner tt --at vdd=0.35``.
+to clkgen on vck and vb. The figures below come from the ctrlpow run at tt and 0.35 V of ``make
+signoff`` on commit e2bee77, over one regulation cycle.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Power (nW)
-   * - ring7, vin less the final drivers' vck
-     - 0.42
-   * - ring7, s1 less clkgen's vb and vlog
-     - 5.35
-   * - ring7, from vstore
-     - 32.6
+   * - ring7, net of what it passes to clkgen (vin, s1 and vstore)
+     - 13.0
+   * - of which from vstore (stop buffer, warm detection)
+     - 7.0
    * - clkgen window logic (vlog)
-     - 2.99
+     - 5.9
    * - detector
-     - 2.44
+     - 8.2
    * - total (limit 30 at typical)
-     - 43.8
+     - 27.1
 
-The cycle lasts 1.73 ms and is not a regulated one. The detector's stop sits between 0.40 and 0.50 V
-while vstore falls from 1.51 to 0.69 V, ring7's stop buffer conducts from vstore throughout, and 32.2
-nW of ring7's power from vstore falls in that part of the cycle. doc/failures.rst records the run.
+ring7 takes 36.9 nW from s1 on its boost input. What it passes on vb to clkgen's pre-drivers and
+boosted clocks is driver power and is not in this total; the window logic's share is the row above. Before the detector's
+output stages were rebuilt the stop path never regulated, stop sat between 0.40 and 0.50 V for most
+of the cycle, and ring7 took 32.6 nW from vstore through its stop buffer (doc/failures.rst).
 
 Clock path
 ----------
