@@ -86,8 +86,8 @@ xho_l hn bn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xho_p hold sub vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, its leakage must lose to the limiter at 70 c
 xho_c vstore hold sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ a supply edge lifts hold at once
 xho_bn holdb hold vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* hold falls slowly, so holdb's pull-up draws from a limiter; without it the inverter passed
-* up to 0.9 uA for some tens of microseconds each time the detector came up
+* hold falls slowly, so holdb's pull-up draws from a limiter; without it the inverter
+* crowbarred each time the detector came up (doc/failures.rst)
 xho_bl hbl bp vstore vstore sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ limiter, 8 units' w/l
 xho_bp holdb hold hbl vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xho_bc holdb vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -270,7 +270,7 @@ xok_nn3 okn holdb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=
 xok_nn2 v_okb pwr_off vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xok_bl oky bp vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ limiter, short: its gate area loads the bias line
 xok_np1 okx pwr_off oky vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, pwr_off may sit below vstore
-xok_np2 v_okb okg okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: holds v_okb at vstore where the bias has gone
+xok_np2 v_okb okg okx vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt, so that v_okb follows a falling store while the bias fades
 xok_np3 v_okb holdb vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ past the limiter: while held, vstore is low and the bias gone
 xok_bk vstore v_okb sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ holds v_ok low through a supply edge
 * as stop: v_okb falls at once and the plain pmos lifts v_ok. the plain pmos is off
