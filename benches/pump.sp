@@ -52,11 +52,11 @@ end
 alterparam fclk = $&f
 reset
 let period = 1/f
-let tstop = 300*period
+let tstop = 200*period
 let tmax = period/100
 tran $&tmax $&tstop 0 $&tmax
-let t0 = 250*period
-let t1 = 275*period
+let t0 = 150*period
+let t1 = 175*period
 let vprev = -1
 let vlast = -1
 meas tran vprev avg v(vstore) from=$&t0 to=$&t1

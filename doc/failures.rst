@@ -815,3 +815,40 @@ The hand-back bench set handback_s before it included benches/harness.sp, whose 
 came later and won, because ngspice keeps the last definition of a parameter. pwr_off therefore never
 fell, and the bench's script stopped with "pwr_off never falls". The bench now sets handback_s after
 the harness, as benches/effload.sp does for the load.
+
+Bursts spent on the stop edges
+------------------------------
+
+After the stop path was rebuilt, the effic run at tt and 0.35 V gave 19.8% (sign-off run of e2bee77)
+and the same bench at 50 nA 41.1%, so most of the input was spent per unit time. In that run stop was
+high for 3.7% of the time: with stop's trip at 1.45 V the pump ran within a few tens of millivolts of
+its no-load output, and it took about 100 us of pumping to lift the store back to the trip. A scratch
+copy of the effic deck with ammeters on the vstore pin of each block and on ring7's boost input
+(0.8 ms at tt, 0.35 V, on the extracted core) showed three costs on each regulation cycle.
+
+- After stop rose, the warm ring ran on for 30 to 40 us in the charge left on vb, with the blocker
+  open, and vin drew about 200 nA on average while stop was high.
+- After stop fell, the catch-up comparator's output rose slowly through the middle, and the plain
+  lvt inverter that reads it passed up to 0.7 uA from vstore for 5 to 7 us, about 2.3 pC a cycle.
+- Each rise of stop took about 0.9 pC from vstore, 0.5 pC of it for ring7's stop_gate and its
+  0.29 pF holding capacitor.
+
+The fixes, in the order they were tried in the scratch deck, with the mean input current over the last
+0.5 ms: stop's trip lowered to 1.34 V, 560 nA; the inverter after the catch-up comparator given a
+plain-vt L 4 pull-up, 545 nA; six hysteresis units on the stop comparator instead of two, 481 nA;
+the warm ring frozen on stop, 384 nA. A final phase PMOS of W 60 instead of 20 cut the input by a
+further 7%, but at ff 70 C it outleaked the final NMOS in a cold start, the phases stayed above 63%
+of vin and the start bench saw no edge, so it was taken out. The ring is now frozen by holding its
+first stage high from stop_n, which keeps its bias, and clkgen lifts both phases to vck on stop, so
+that no final driver conducts while the cut vb decays. Freezing it by pulling nbias down instead
+left 10 us of bias recovery in every restart and let vb decay through the drivers' overlap in a long
+stop (5.6 nA from vin at tt and 70 C in the ring bench, over the 5 nA row). stop_gate's capacitor is
+now 72 fF, which still holds it low through the input step (start bench at every corner).
+
+With packets of about 60 mV an edge against 60 mV of hysteresis, successive regulation cycles last
+50 to 150 us, and the mean over one cycle wanders by 15 mV. The settling test took two windows of at
+least 200 us, which held two or three cycles, and failed at 19 mV. Its windows now take a millisecond
+of whole regulation cycles where the run holds two. In a version that was not committed, with the
+0.29 pF stop_gate capacitor, the effic run at tt then settled at 1.346 V and gave 28.3%; with 72 fF
+it gives 32.2% (``signoff sim signoff/cspump.toml effic --corner tt``). The same changes moved the
+hand-back bench at ff 70 C and 0.30 V from a drop of 151.5 to 89.5 mV, a second attempt on that row.
