@@ -850,5 +850,5 @@ With packets of about 60 mV an edge against 60 mV of hysteresis, successive regu
 least 200 us, which held two or three cycles, and failed at 19 mV. Its windows now take a millisecond
 of whole regulation cycles where the run holds two. In a version that was not committed, with the
 0.29 pF stop_gate capacitor, the effic run at tt then settled at 1.346 V and gave 28.3%; with 72 fF
-it gives 32.2% (``signoff sim signoff/cspump.toml effic --corner tt``). The same changes moved the
+it gives 32.2% (``signoff sim signoff/cspump.toml effic --corner tt`` on the cells of 2c4b5c7). The same changes moved the
 hand-back bench at ff 70 C and 0.30 V from a drop of 151.5 to 89.5 mV, a second attempt on that row.
