@@ -10,4 +10,4 @@ xring vin_ring 0 pwr_off stop vstore_ring boost vck vb n0 n1 n2 n6 nbias ring7
 vmlogic vb vlog 0
 vmpre vb vb_clk 0
 vmdrv vck vck_clk 0
-xclk vlog vb_clk vck_clk 0 stop n0 n1 n2 n6 ph1 ph2 k1 k1b k2 k2b clkgen
+xclk vlog vb_clk vck_clk 0 n0 n1 n2 n6 ph1 ph2 k1 k1b k2 k2b clkgen

@@ -25,7 +25,7 @@ rpo2 po po2 10k
 xlow vs2 0 t22 t21 t20 po2 ok2 st2 vdet
 
 * settled just below stop, then stepped just above it at 1 ms
-vup3 sup3 0 pwl(0 0 400u 1.27 1m 1.27 1.001m 1.41)
+vup3 sup3 0 pwl(0 0 400u 1.38 1m 1.38 1.001m 1.52)
 rup3 sup3 vs3 1k
 cs3 vs3 0 20p
 rt32 t32 vs3 100k

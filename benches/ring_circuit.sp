@@ -32,7 +32,7 @@ xring ring_vin 0 pwr_off stop ring_vstore ring_boost ring_vck ring_vb n0 n1 n2 n
 vmvck ring_vck vck 0
 vmvb ring_vb vb 0
 vmlog vb vlog 0
-xclk vlog vb vck 0 stop n0 n1 n2 n6 ph1 ph2 k1 k1b k2 k2b clkgen
+xclk vlog vb vck 0 n0 n1 n2 n6 ph1 ph2 k1 k1b k2 k2b clkgen
 xpump vin 0 ph1 ph2 k1 k1b k2 k2b pwr_off stop nbias vstore s1 s2 ccvd_pump
 
 * stages at their share of the store, vb and the boost reservoir with s1

@@ -1,4 +1,4 @@
-.subckt clkgen vlog vb vck vss stop n0 n1 n2 n6 ph1 ph2 k1 k1b k2 k2b
+.subckt clkgen vlog vb vck vss n0 n1 n2 n6 ph1 ph2 k1 k1b k2 k2b
 
 * windows from the ring's taps, on vlog (vb in the top cell, apart for the power
 * bench). In units of one ring stage (a period is 14) ph1 is high over [1, 7) and
@@ -13,10 +13,8 @@ xw1 ph1_on n0b n1 vlog vss nor2
 xw2 ph2_on n1b n0 vlog vss nor2
 xw3 k1_on n2b n6 vlog vss nor2
 xw4 k2_on n2 n6b vlog vss nor2
-* stop lifts both phases to vck at once, so that the final drivers' gates are low
-* before vb, cut and no longer drawn by the frozen ring, decays through their overlap
-xl1 ph1_lb ph1_on stop vlog vss nor_sh
-xl2 ph2_lb ph2_on stop vlog vss nor_sh
+xl1 ph1_lb ph1_on vlog vss inv_sh
+xl2 ph2_lb ph2_on vlog vss inv_sh
 xl3 k1_lb k1_on vlog vss inv_sh
 xl4 k2_lb k2_on vlog vss inv_sh
 
@@ -72,13 +70,6 @@ xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 .subckt inv_sh out in vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
-
-.subckt nor_sh out in stop vdd vss
-xp out in mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs mid stop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xh out stop vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
 .subckt inv_pre out in vdd vss

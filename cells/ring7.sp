@@ -38,7 +38,7 @@ xsk4 sk3 vin sk4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218
 xsk5 sk4 vin sk5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsk6 sk5 vin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * holds stop_gate against the kick of vb's switch while vin steps up
-xsgc stop_gate vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ charged from vstore on every stop, so no larger than the kick needs
+xsgc stop_gate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * boosted rail: vck while warm is low, the pump's first stage once it is high
 * boost reaches the rail only while pwr_off is low.
@@ -68,9 +68,9 @@ xbtc boost vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=6 m=6
 xcip cold warm vck vck sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcin cold warm vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* stop cuts vb, so that the rings, the logic, the pre-drivers and the boosted clocks
-* take nothing from s1 between bursts; the warm ring is frozen (its first stage, below)
-* and clkgen lifts both phases to vck, so no driver has a path to vss while vb decays
+* stop cuts vb: both rings, the logic, the pre-drivers and the boosted clocks lose
+* their supply, the final drivers' gates fall and both phases rest at vck with no
+* path to vss
 xvbstop vb stop_gate vbx vbx sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdecb vb vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=2 m=2
 
@@ -118,14 +118,9 @@ xbp pb pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.
 * warm ring: seven current-starved inverters on vb
 * The starving devices carry a sixth of the reference. The pmos are long, so that
 * their off current at ff 70 C stays well under the starved current.
-* stop holds the first stage high, so the ring freezes within half a period with its
-* bias intact; unheld, it ran on in the charge left on vb for tens of microseconds
-* after each stop and pumped into the open blocker (doc/failures.rst)
 xw0a wa0 pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw0p w0 w6 wa0 vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw0n w0 w6 wg0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw0g wg0 stop_n wb0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xw0f w0 stop_n vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xw0n w0 w6 wb0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw0b wb0 nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw1a wa1 pb vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xw1p w1 w0 wa1 vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

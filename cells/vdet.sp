@@ -247,14 +247,11 @@ cw_okg okg vss 2f
 * stop comparator
 xst_t stc bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32  $ tail
 xst_in stp d4 stc stc sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two reference devices against one input device: the pair balances with d4 n*ut*ln2 below
-* vref, so stop trips near 1.34 V, where the pump at 0.35 V still has headroom
 xst_rf stm vref stc stc sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xst_rg stm vref stc stc sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xst_md stm stm vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xst_mo stp stm vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hysteresis: while below, units of the tail current push stp up
-xst_h sth bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6  $ six units: each burst carries more than the stop edges cost
+xst_h sth bp bs vstore sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xst_hs stp stg sth vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ plain vt: off, it must not leak the step at 70 c
 * second stage
 xst_gn stg stp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -21,14 +21,12 @@ boosted rail vb, taken from the first stage. v_ok and stop stay low while vstore
 discharged store never holds the clock.
 
 **Bursts and skipping.** v_ok rises at the rising trip near 1.20 V and enables the boost converter,
-whose load the benches model as 24 nA more. Near 1.38 V stop rises, freezes the warm ring, lifts both
-phases to vck and cuts vb from the logic and the drivers. The blocker opens while stopped, so the
+whose load the benches model as 24 nA more. Near 1.45 V the stop comparator cuts vb, which stops the
+rings, the logic and the drivers and leaves both phases at vck. The blocker opens while stopped, so the
 store does not leak back into the cascade. When vstore falls below the stop trip's falling threshold,
-near 1.33 V, vb returns, the warm ring resumes from where it froze, and the blocker closes again once the fourth stage has caught up with vstore. The pump therefore runs in
-bursts whose rate follows the load. The stop trip sits low enough that the pump at 0.35 V still has
-headroom above it, and its hysteresis of about 60 mV makes each burst carry more charge than the stop
-edges cost from the store. stop falls a few tens of microseconds after vstore passes that threshold
-(see Detector).
+vb returns, the warm ring restarts from an unpowered rail, and the blocker closes again once the fourth
+stage has caught up with vstore. The pump therefore runs in bursts whose rate follows the load. stop falls a few tens
+of microseconds after vstore passes that threshold (see Detector).
 
 **Hand-over.** Once the boost converter runs, it raises pwr_off from its 1.2 V domain. pwr_off turns
 the header off and cuts the first stage from vb, which leaves the rings, clkgen and the drivers
@@ -279,11 +277,8 @@ capacitors of its switches on k1, k1b, k2 and k2b. It runs from two rails.
   The change-over is a comparator on vstore with hysteresis (cold_n, warm_n, warm), and the selector's
   two PMOS are driven from opposite domains so that neither side is left without gate drive. A stop
   switch between the selector and vb cuts vb while stop is high, so the rings, the window logic, the
-  pre-drivers and the boosted clocks take nothing from s1 between bursts. The warm ring does not run
-  on the charge left on vb: stop holds its first stage high, so it freezes within half a period with
-  its bias intact, and clkgen lifts both phases to vck at once, so that no final driver has a path
-  to vss while vb decays. A restart finds vb nearly where it was after a short stop, and starts from
-  an unpowered rail after a long one.
+  pre-drivers and the boosted clocks are unpowered between bursts, and both phases rest at vck with no
+  path to vss. Every restart is therefore a start from an unpowered rail.
 
 Two rings share one set of taps. The cold ring is seven plain inverters on vck, slowed by a small MIM
 capacitor on each node so that its half period stays well above the driver chain's delay. It runs the
@@ -472,7 +467,7 @@ Detector
 
 vdet (cells/vdet.sp) is supplied from vstore alone. It compares two taps of a ratioed divider of
 vstore with a MOS reference vref. Tap d5 drives the v_ok comparator, which rises at 1.20 V after
-trim, and tap d4 drives the stop comparator, which rises near 1.38 V. Both comparators run from one
+trim, and tap d4 drives the stop comparator, which rises near 1.45 V. Both comparators run from one
 bias, and a start-up block keeps both outputs low until the reference and the bias have settled.
 
 .. list-table::
@@ -520,8 +515,7 @@ v_ok). On a falling input that nmos pulls the second stage down exponentially, s
 which releases the clock, does not wait for a bias-limited slew. The hysteresis is a share f of the
 tail current that is switched onto the first stage's output while the comparator reads below. The
 rising trip lies above the falling one by n·Ut·ln((1 + f)/(1 − f)) at the tap, with f = 2/9 for v_ok
-and 6/32 for stop. The stop pair has two reference devices against one input device, so it balances
-with the tap n·Ut·ln2 below vref, about 7% of the trip. Because it is a ratio of like devices and acts at once, it does not grow with the
+and 2/32 for stop. Because it is a ratio of like devices and acts at once, it does not grow with the
 bias or the ramp rate.
 
 **Output stages.** The second stages rise slowly through their bias-limited loads, and the store sits

@@ -152,8 +152,7 @@ corners were then reviewed by working cases by hand from the device table and th
        settling windows of ten clock cycles were 20 us at fast.
      - major
      - No figure unless v_ok is high over both windows that the figure uses, and windows of at least
-       200 us of whole clock cycles, or of a millisecond of whole regulation cycles where the run holds
-       two (down to 200 us where it does not).
+       200 us of whole clock or regulation cycles.
      - settle, effic (rows settle_settled, effic_settled), tests/test_whole_rules.py
    * - FR7
      - ctrlpow strapped trim code 0, make dropped each goal's input, the README's figures came from an

@@ -833,22 +833,41 @@ copy of the effic deck with ammeters on the vstore pin of each block and on ring
 - Each rise of stop took about 0.9 pC from vstore, 0.5 pC of it for ring7's stop_gate and its
   0.29 pF holding capacitor.
 
-The fixes, in the order they were tried in the scratch deck, with the mean input current over the last
-0.5 ms: stop's trip lowered to 1.34 V, 560 nA; the inverter after the catch-up comparator given a
-plain-vt L 4 pull-up, 545 nA; six hysteresis units on the stop comparator instead of two, 481 nA;
-the warm ring frozen on stop, 384 nA. A final phase PMOS of W 60 instead of 20 cut the input by a
-further 7%, but at ff 70 C it outleaked the final NMOS in a cold start, the phases stayed above 63%
-of vin and the start bench saw no edge, so it was taken out. The ring is now frozen by holding its
-first stage high from stop_n, which keeps its bias, and clkgen lifts both phases to vck on stop, so
-that no final driver conducts while the cut vb decays. Freezing it by pulling nbias down instead
-left 10 us of bias recovery in every restart and let vb decay through the drivers' overlap in a long
-stop (5.6 nA from vin at tt and 70 C in the ring bench, over the 5 nA row). stop_gate's capacitor is
-now 72 fF, which still holds it low through the input step (start bench at every corner).
+The fixes were tried one at a time in the scratch deck, with the mean input current over the last
+0.5 ms: stop's trip lowered to 1.34 V (two reference devices against one input device), 560 nA; the
+inverter after the catch-up comparator given a plain-vt L 4 pull-up, 545 nA; six hysteresis units
+on the stop comparator instead of two, 481 nA; the warm ring frozen on stop, 384 nA. A final phase
+PMOS of W 60 instead of 20 cut the input by a further 7%, but at ff 70 C it outleaked the final NMOS
+in a cold start, the phases stayed above 63% of vin and the start bench saw no edge, so it was
+dropped at once.
 
-With packets of about 60 mV an edge against 60 mV of hysteresis, successive regulation cycles last
-50 to 150 us, and the mean over one cycle wanders by 15 mV. The settling test took two windows of at
-least 200 us, which held two or three cycles, and failed at 19 mV. Its windows now take a millisecond
-of whole regulation cycles where the run holds two. In a version that was not committed, with the
-0.29 pF stop_gate capacitor, the effic run at tt then settled at 1.346 V and gave 28.3%; with 72 fF
-it gives 32.2% (``signoff sim signoff/cspump.toml effic --corner tt`` on the cells of 2c4b5c7). The same changes moved the
-hand-back bench at ff 70 C and 0.30 V from a drop of 151.5 to 89.5 mV, a second attempt on that row.
+The settling test took two windows of at least 200 us of whole regulation cycles. With packets of
+about 60 mV an edge against 60 mV of hysteresis, successive cycles lasted 50 to 150 us and the mean
+over one cycle wandered by 15 mV, so two or three cycles a window disagreed by 19 mV. With windows of
+a millisecond of regulation cycles the effic run at tt settled.
+
+Three versions were built and measured, and none is in the cells, because each failed rows that
+the cells of a6faa23 meet.
+
+- Commit 2c4b5c7: the trip and hysteresis above, the weak pull-up, the ring frozen by gating its
+  first stage from ring7's stop_n, clkgen's phase drivers fed through a NOR with stop so that both
+  phases rise to vck on stop, and stop_gate's capacitor cut to 72 fF. effic at tt gave 32.2%,
+  settled at 1.347 V, and 28.4% at ss 70 C (CI run of ce88629, which carries these cells). In the
+  same run the cold start from 0 V stalled with vstore at 0.28 V and v_ok never rose (wakeup), and
+  the middle of the NOR's series pair floated to -1.2 V while stopped, 2.58 V below stop on the pmos
+  above it (stress at ff 70 C, 0.38 V, against 1.95 V). The ring bench at ss 0 C, 0.30 V gave 4.7 kHz
+  and 84% dead time, against 10.2 kHz on e2bee77.
+- The ring held low from stop itself and an nmos on stop holding the NOR's middle at vss (not
+  committed): stress 1.86 V at tt, 0.38 V (met), hand-back drop 87.3 mV, effic at tt 30.7% over the
+  last 2 ms, but the millisecond windows disagreed by 2.16 mV, so the bench gave no figure, and the
+  cold start still stalled at 0.28 V.
+- The same with the NOR's stop device at W 8 (not committed): the ring bench at ss 0 C still ran at
+  4.7 kHz, so the slow corner's loss is not the NOR's; the cause was not found.
+
+The cold start stalled in both later versions, which share only the 72 fF capacitor and the
+ring's freeze with the first, so the smaller capacitor is the likely cause: while vstore passes
+0.25 to 0.5 V the stop buffer is barely powered, stop_n is set by leakage, and the capacitor is all
+that slows stop_gate's rise from vstore, which cuts vb. That was not rerun with 0.29 pF. The cells
+are back at those of a6faa23. The next cut keeps the lower trip, the wider hysteresis, the weak
+pull-up and the frozen ring, keeps the 0.29 pF capacitor, needs a phase lift without a floating
+stack, and must find the slow corner's loss before it lands.

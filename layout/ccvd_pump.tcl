@@ -314,7 +314,7 @@ proc draw_control {} {
         rnp1 1 0.42 vstore run_n stop_n
         rnp2 1 0.42 vstore run_n off_n
         runp 1 0.42 vstore run run_n
-        bhp 4 0.42 vstore behind ahead
+        bhp 1 0.42 vstore behind ahead
         clp1 1 0.42 vstore clx run_n
         clp2 1 0.42 clx closed behind
         bgp 1 0.42 vstore block_gate closed
@@ -328,10 +328,7 @@ proc draw_control {} {
         while {[llength [lmap v $xn {expr {abs($v - $x) < 0.7 ? 1 : [continue]}}]]} {
             set x [expr {$x + 0.2}]
         }
-        # behind's pull-up is plain vt and long, so that ahead's slow rise through
-        # the middle passes little current from vstore
-        set type [expr {$name eq "bhp" ? "pfet_01v8" : "pfet_01v8_lvt"}]
-        set g [mos x$name $type $w $l $x $yp 0 $P($left) $P($right) $G($gate)]
+        set g [mos x$name pfet_01v8_lvt $w $l $x $yp 0 $P($left) $P($right) $G($gate)]
         if {$left eq "vstore"} { tie $g }
         set x [expr {$x + $l/2.0 + 1.2}]
     }

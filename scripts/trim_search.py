@@ -24,7 +24,7 @@ SETTLE_S = 20e-3        # vref settles from above for several ms at ss, 0 C
 DIE_CHECK_V = 1.5
 DIE_TOLERANCE_V = 0.2e-3
 RATE = 10.0             # V/s through every trip
-SEARCH_LOW, SEARCH_HIGH = 1.0, 1.55     # stop, found on the same ramp, lies below 1.5 V at code 7
+SEARCH_LOW, SEARCH_HIGH = 1.0, 1.7      # stop, found on the same ramp, can lie near 1.6 V
 
 
 class MeasureError(Exception):

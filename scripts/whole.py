@@ -15,11 +15,6 @@ import waves
 CLOCK_CYCLES = 10
 REGULATION_CYCLES = 1
 WINDOW_S = 200e-6
-
-# a regulated store rides a sawtooth whose cycles differ by a fraction of one clock edge's
-# packet, so its windows span a millisecond of whole regulation cycles where the run holds
-# two, and as much as it holds otherwise, down to WINDOW_S
-REGULATION_S = 1e-3
 SETTLED_MV = 2.0
 DRIFT_MV_PER_MS = 5.0
 
@@ -76,18 +71,7 @@ def settling_windows(w):
     except waves.WaveError:
         if not len(stops):
             raise
-    return regulation_windows(stops), "regulation"
-
-
-def regulation_windows(stops):
-    least = REGULATION_S
-    while True:
-        try:
-            return waves.last_windows(stops, REGULATION_CYCLES, least)
-        except waves.WaveError:
-            if least <= WINDOW_S:
-                raise
-            least = max(WINDOW_S, 0.8 * least)
+    return waves.last_windows(stops, REGULATION_CYCLES, WINDOW_S), "regulation"
 
 
 def high_throughout(w, name, start, stop):
