@@ -38,30 +38,30 @@ The model, the sequencer and its flow are not built yet.
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from the signoff run inside .ci/run on a fresh clone of commit ffd76f4 with an empty HOME, 2026-12-21, 8 cores (whole CI 2177 s, spec check 2098 s, verdict SIGNOFF OPEN for cspump and SIGNOFF PASS for ccvd_pump).
+Figures from the signoff run inside .ci/run on a fresh clone of commit d96103c with an empty HOME, 2026-12-21, 8 cores (whole CI 2409 s, spec check 2316 s, verdict SIGNOFF OPEN for cspump and SIGNOFF PASS for ccvd_pump).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Settled vstore at 0.30 V input, 25 nA, v_ok high | at least 1.27 |  | V |  |  |  | not measured | extracted core |
 | v_ok rises at 0.30 V input (1 when it does) | at least 1 | 0 |  | slow vdd=0.3 | 0 | 1 | missed on the schematic | extracted core |
-| v_ok falls after rising, at 0.30 V input (count) | at most 0 | 12 |  | fast vdd=0.3 | 0 | 12 | missed on the schematic | extracted core |
+| v_ok falls after rising, at 0.30 V input (count) | at most 0 | 1 |  | tt vdd=0.3 | 0 | 1 | missed on the schematic | extracted core |
 | vstore after a cold start from 0 V at 0.30 V input, 25 nA, typical | at least 1.27 |  | V |  |  |  | not measured | extracted core |
 | v_ok rises in a cold start from 0 V, typical (1 when it does) | at least 1 | 1 |  | tt vdd=0.3 | 1 | 1 | met on the schematic | extracted core |
-| Efficiency at 0.35 V input and 25 nA, typical | at least 30 |  | % |  |  |  | not measured | extracted core |
+| Efficiency at 0.35 V input and 25 nA, typical | at least 30 | 19.784 | % | tt vdd=0.35 | 19.784 | 19.784 | missed on the schematic | extracted core |
 | Efficiency at 0.35 V input and 25 nA, slow, 0 and 70 C | at least 25 |  | % |  |  |  | not measured | extracted core |
-| Efficiency at 0.35 V input and 25 nA, fast (reported) | no limit | 13.156 | % | fast vdd=0.35 | 13.156 | 13.156 | measured on the schematic (stretch) | extracted core |
-| Efficiency at 0.35 V input and 25 nA, typical (stretch) | at least 45 |  | % |  |  |  | not measured (stretch) | extracted core |
-| v_ok rising threshold after a 27 C trim, worst distance from 1.20 V over 0 to 70 C and input | at most 50 | 37.6 | mV | slow sample 8 | 5.847 | 37.6 | met on the schematic | schematic |
-| v_ok hysteresis, least over 0 to 70 C and input | at least 40 | 57.988 | mV | fast sample 8 | 57.988 | 73.782 | met on the schematic | schematic |
-| v_ok hysteresis, greatest over 0 to 70 C and input | at most 90 | 79.313 | mV | slow sample 10 | 66.266 | 79.313 | met on the schematic | schematic |
-| v_ok rising threshold before trim at 27 C, mean and 3 sigma (reported) | no limit | 1.1404 | V | tt, 3sigma of 10 samples | 1.1328 | 1.3052 | measured on the schematic (stretch) | schematic |
-| Highest v_ok while vstore ramps slowly from 0 to 1.0 V | at most 0.1 | 0.016505 | V | fast | 0.0030514 | 0.016505 | met on the schematic | schematic |
-| Highest v_ok while vstore ramps slowly from 0 to 1.0 V, mismatch at typical | at most 0.1 | 0.0037135 | V | tt sample 10 | 0.0025058 | 0.0037135 | met on the schematic | schematic |
-| v_ok delay after vstore steps from 0 to 1.30 V | at most 1000 | 801.6 | us | slow | 195.24 | 801.6 | met on the schematic | schematic |
-| Highest v_ok after vstore steps from 0 to 1.0 V | at most 0.1 | 0.021139 | V | slow | 0.01502 | 0.021139 | met on the schematic | schematic |
-| First clock edge reaching 90% of vin after a step to 0.30 V | at most 100 | 32.274 | us | slow vdd=0.3 | 6.6357 | 32.274 | met on the schematic | extracted core |
+| Efficiency at 0.35 V input and 25 nA, fast (reported) | no limit |  | % |  |  |  | not measured (stretch) | extracted core |
+| Efficiency at 0.35 V input and 25 nA, typical (stretch) | at least 45 | 19.784 | % | tt vdd=0.35 | 19.784 | 19.784 | missed on the schematic (stretch) | extracted core |
+| v_ok rising threshold after a 27 C trim, worst distance from 1.20 V over 0 to 70 C and input | at most 50 | 39.413 | mV | slow sample 4 | 6.122 | 39.413 | met on the schematic | schematic |
+| v_ok hysteresis, least over 0 to 70 C and input | at least 40 | 52.004 | mV | fast sample 6 | 52.004 | 81.484 | met on the schematic | schematic |
+| v_ok hysteresis, greatest over 0 to 70 C and input | at most 90 | 85.047 | mV | slow sample 8 | 60.032 | 85.047 | met on the schematic | schematic |
+| v_ok rising threshold before trim at 27 C, mean and 3 sigma (reported) | no limit | 1.1005 | V | tt, 3sigma of 10 samples | 1.0916 | 1.339 | measured on the schematic (stretch) | schematic |
+| Highest v_ok while vstore ramps slowly from 0 to 1.0 V | at most 0.1 | 0.0058031 | V | slow | 0.00018369 | 0.0058031 | met on the schematic | schematic |
+| Highest v_ok while vstore ramps slowly from 0 to 1.0 V, mismatch at typical | at most 0.1 | 0.0022189 | V | tt sample 3 | 0.0012711 | 0.0022189 | met on the schematic | schematic |
+| v_ok delay after vstore steps from 0 to 1.30 V | at most 1000 | 342.9 | us | slow | 86.018 | 342.9 | met on the schematic | schematic |
+| Highest v_ok after vstore steps from 0 to 1.0 V | at most 0.1 | 0.0091071 | V | slow | 0.0059217 | 0.0091071 | met on the schematic | schematic |
+| First clock edge reaching 90% of vin after a step to 0.30 V | at most 100 | 32.274 | us | slow vdd=0.3 | 6.6359 | 32.274 | met on the schematic | extracted core |
 | Input current magnitude, pwr_off high, 0.35 V input, vstore held at 1.2 V | at most 5 | 0.039479 | nA | fast vdd=0.35 | 0.039479 | 0.039479 | met on the schematic | extracted core |
-| Ring, non-overlap logic and detector power at 0.35 V, no load | at most 30 | 50.049 | nW | tt vdd=0.35 | 50.049 | 50.049 | missed on the schematic | extracted core |
+| Ring, non-overlap logic and detector power at 0.35 V, no load | at most 30 | 27.147 | nW | tt vdd=0.35 | 27.147 | 27.147 | met on the schematic | extracted core |
 | Cold start from 0 V to v_ok, 1 nF storage, 0.30 V input (model) | at most 80 |  | ms |  |  |  | not measured | not built |
 | Cold start from 0 V to v_ok, 1 nF storage, 0.30 V input (model, stretch) | at most 15 |  | ms |  |  |  | not measured (stretch) | not built |
 | Settled vstore, model against transistors, 0.35 V input, 25 nA | at most 30 |  | mV |  |  |  | not measured | not built |
@@ -72,49 +72,49 @@ Figures from the signoff run inside .ci/run on a fresh clone of commit ffd76f4 w
 | Setup slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
 | Hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
 | Violations after detailed routing | at most 0 |  |  |  |  |  | not measured | not built |
-| Ring frequency on the loaded vck, 0.30 V input | at least 25 | 10.175 | kHz | slow | 10.175 | 10.175 | missed on the schematic | extracted core |
-| Ring frequency at 0.38 V input | at most 10000 | 33.477 | kHz | fast | 33.477 | 33.477 | met on the schematic | extracted core |
-| Non-overlap dead time, least of both edges, share of the half period | at least 5 | 16.158 | % | tt | 16.158 | 18.251 | met on the schematic | extracted core |
-| Non-overlap dead time, greatest of both edges, share of the half period | at most 15 | 23.346 | % | fast | 18.296 | 23.346 | missed on the schematic | extracted core |
-| Non-overlap dead time, least of both edges, mismatch at typical | at least 5 | 10.791 | % | tt sample 3 | 10.791 | 18.012 | met on the schematic | extracted core |
-| Non-overlap dead time, greatest of both edges, mismatch at typical | at most 15 | 21.09 | % | tt sample 2 | 16.93 | 21.09 | missed on the schematic | extracted core |
-| Phase edge, 10 to 90% of vck, share of the half period, 0.30 V input | at most 5 | 44.739 | % | slow | 44.739 | 44.739 | missed on the schematic | extracted core |
-| Delay from the tap edge that opens or closes a phase window to the phase edge, share of the half period, 0.30 V input | at most 5 | 14.831 | % | slow | 14.831 | 14.831 | missed on the schematic | extracted core |
-| Least margin of a boosted clock inside its phase's fully-high part, over the longest phase edge | at least 1 | -33.946 |  | fast | -33.946 | -0.83553 | missed on the schematic | extracted core |
-| Mean drop from vin to vck while the pump delivers into 1.4 V, 0.30 V input | at most 3 | 0.90939 | mV | slow | 0.90939 | 0.90939 | met on the schematic | extracted core |
-| Input current magnitude while stopped, vstore held at 1.45 V, 0.35 V input | at most 5 | 4.1928 | nA | fast temp=70 vdd=0.35 | 4.1928 | 4.1928 | met on the schematic | extracted core |
-| Current from vstore at 1.45 V into the pump and the clock path while stopped, 70 C | at most 2 | 3.8541 | nA | fast temp=70 vdd=0.35 | 0.25779 | 3.8541 | missed on the schematic | extracted core |
+| Peak vstore in regulation, 0.38 V input, 25 nA | at most 1.9 | 1.497 | V | fast vdd=0.38 | 1.497 | 1.497 | met on the schematic | extracted core |
+| v_ok falls after rising at 0.35 V input with 50 and 80 nA load (count) | at most 0 | 0 |  | tt load=5e-08 vdd=0.35 | 0 | 0 | met on the schematic | extracted core |
+| Efficiency bench at 50 and 80 nA ends settled with v_ok high (1 when it does) | at least 1 | 0 |  | tt load=8e-08 vdd=0.35 | 0 | 1 | missed on the schematic | extracted core |
+| vstore's drop when pwr_off falls after the cascade has relaxed, 20 pF store | at most 50 | 151.54 | mV | fast vdd=0.3 | 151.54 | 151.54 | missed on the schematic | extracted core |
+| v_ok falls after the hand-back (count, reported) | no limit | 1 |  | fast vdd=0.3 | 1 | 1 | measured on the schematic (stretch) | extracted core |
+| Largest voltage across any two terminals of any device, regulated run | at most 1.95 | 1.9021 | V | fast vdd=0.38 | 1.6301 | 1.9021 | met on the schematic | extracted core |
+| Forward current of every MOS source and drain junction while the clock runs, regulated, ss 70 C | at most 20 | 0.95332 | nA | slow temp=70 vdd=0.35 | 0.95332 | 0.95332 | met on the schematic | extracted core |
+| Ring frequency on the loaded vck, 0.30 V input | at least 25 | 10.182 | kHz | slow | 10.182 | 10.182 | missed on the schematic | extracted core |
+| Ring frequency at 0.38 V input | at most 10000 | 33.463 | kHz | fast | 33.463 | 33.463 | met on the schematic | extracted core |
+| Non-overlap dead time, least of both edges, share of the half period | at least 5 | 16.46 | % | tt | 16.46 | 18.353 | met on the schematic | extracted core |
+| Non-overlap dead time, greatest of both edges, share of the half period | at most 15 | 23.258 | % | fast | 18.158 | 23.258 | missed on the schematic | extracted core |
+| Non-overlap dead time, least of both edges, mismatch at typical | at least 5 | 11.137 | % | tt sample 7 | 11.137 | 16.712 | met on the schematic | extracted core |
+| Non-overlap dead time, greatest of both edges, mismatch at typical | at most 15 | 26.822 | % | tt sample 9 | 16.227 | 26.822 | missed on the schematic | extracted core |
+| Phase edge, 10 to 90% of vck, share of the half period, 0.30 V input | at most 5 | 44.682 | % | slow | 44.682 | 44.682 | missed on the schematic | extracted core |
+| Delay from the tap edge that opens or closes a phase window to the phase edge, share of the half period, 0.30 V input | at most 5 | 14.863 | % | slow | 14.863 | 14.863 | missed on the schematic | extracted core |
+| Least margin of a boosted clock inside its phase's fully-high part, over the longest phase edge | at least 1 | -47.649 |  | fast | -47.649 | -0.83796 | missed on the schematic | extracted core |
+| Mean drop from vin to vck while the pump delivers into 1.4 V, 0.30 V input | at most 3 | 0.91003 | mV | slow | 0.91003 | 0.91003 | met on the schematic | extracted core |
+| Input current magnitude while stopped, vstore held at 1.45 V, 0.35 V input | at most 5 | 4.1889 | nA | fast temp=70 vdd=0.35 | 4.1889 | 4.1889 | met on the schematic | extracted core |
+| Current from vstore at 1.45 V into the pump and the clock path while stopped, 70 C | at most 2 | 3.5405 | nA | fast temp=70 vdd=0.35 | 0.25668 | 3.5405 | missed on the schematic | extracted core |
 | Input current while running into a store at 1.4 V, 0.30 V input | at most 2.5 |  | uA |  |  |  | not measured | extracted core |
-| Input current with the rails powered and the ring held, store at 1.4 V, 0.30 V input | at most 0.3 | 0.046062 | uA | fast vdd=0.3 | 0.046062 | 0.046062 | met on the schematic | extracted core |
+| Input current with the rails powered and the ring held, store at 1.4 V, 0.30 V input | at most 0.3 | 0.045462 | uA | fast vdd=0.3 | 0.045462 | 0.045462 | met on the schematic | extracted core |
 | First full phase edge after stop falls, from unpowered rails, 0.35 V input | at most 130 |  | us |  |  |  | not measured | extracted core |
-| ring7's net power (inputs less what it hands to clkgen) and the non-overlap logic's power from vlog, free-running on the pump | at most 8 | 15.324 | nW | tt | 15.324 | 15.324 | missed on the schematic | extracted core |
-| Peak vstore in regulation, 0.38 V input, 25 nA | at most 1.9 | 1.5679 | V | fast vdd=0.38 | 1.5679 | 1.5679 | met on the schematic | extracted core |
+| ring7's net power (inputs less what it hands to clkgen) and the non-overlap logic's power from vlog, free-running on the pump | at most 8 | 14.857 | nW | tt | 14.857 | 14.857 | missed on the schematic | extracted core |
 | v_ok while pwr_off is high and vstore is held at 1.2 V, falling trip above 1.2 V | at least 1 | 1.2 | V | fast vdd=0.35 vhi=1.08 | 1.2 | 1.2 | met on the schematic | extracted core |
 | Input current magnitude, pwr_off at 1.08 V, vstore held at 1.2 V | at most 5 | 0.038628 | nA | fast vdd=0.35 vhi=1.08 | 0.038628 | 0.038628 | met on the schematic | extracted core |
 | v_ok rises as vstore ramps from 0 to 1.45 V in 80 ms (1 when it does) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
 | v_ok rises on the 80 ms ramp, mismatch at typical | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic | schematic |
-| Largest v_ok while vstore falls from 1.0 to 0 V at 0.3 V/ms | at most 0.1 | 0.016017 | V | fast | 0.0014334 | 0.016017 | met on the schematic | schematic |
-| Largest stop while vstore falls from 1.0 to 0 V at 0.3 V/ms | at most 0.1 | 0.014534 | V | fast | 0.0038674 | 0.014534 | met on the schematic | schematic |
-| Largest v_ok while vstore falls from 1.0 to 0 V at 1 V/s | at most 0.1 | 0.016401 | V | fast | 0.0026704 | 0.016401 | met on the schematic | schematic |
-| Largest stop while vstore falls from 1.0 to 0 V at 1 V/s | at most 0.1 | 0.030654 | V | slow | 0.010858 | 0.030654 | met on the schematic | schematic |
-| Largest v_ok while vstore falls from 1.0 to 0 V at 0.3 V/ms, mismatch | at most 0.1 | 0.018714 | V | fast sample 10 | 0.0012296 | 0.018714 | met on the schematic | schematic |
-| Largest stop while vstore falls from 1.0 to 0 V at 0.3 V/ms, mismatch | at most 0.1 | 0.015214 | V | fast sample 6 | 0.0027827 | 0.015214 | met on the schematic | schematic |
-| Largest v_ok while vstore falls from 1.0 to 0 V at 1 V/s, mismatch | at most 0.1 | 0.01911 | V | fast sample 10 | 0.0020623 | 0.01911 | met on the schematic | schematic |
-| Largest stop while vstore falls from 1.0 to 0 V at 1 V/s, mismatch | at most 0.1 | 0.033348 | V | slow sample 10 | 0.0072703 | 0.033348 | met on the schematic | schematic |
-| stop delay after vstore falls through stop's falling trip at 0.3 V/ms | at most 50 | 40.33 | us | tt | 19.55 | 40.33 | met on the schematic | schematic |
-| v_ok delay after vstore falls through v_ok's falling trip at 0.3 V/ms (200 us is 60 mV of vstore) | at most 200 | 100.08 | us | tt | 49.17 | 100.08 | met on the schematic | schematic |
-| Detector supply current, vstore held at 1.5 V, v_ok and stop high | at most 3 | 2.4824 | nA | tt | 2.4824 | 2.4824 | met on the schematic | schematic |
+| Largest v_ok while vstore falls from 1.0 to 0 V at 0.3 V/ms | at most 0.1 | 0.0016323 | V | slow | 0.00034374 | 0.0016323 | met on the schematic | schematic |
+| Largest stop while vstore falls from 1.0 to 0 V at 0.3 V/ms | at most 0.1 | 0.011093 | V | slow | 0.0016687 | 0.011093 | met on the schematic | schematic |
+| Largest v_ok while vstore falls from 1.0 to 0 V at 1 V/s | at most 0.1 | 0.021628 | V | slow | 8.3718e-05 | 0.021628 | met on the schematic | schematic |
+| Largest stop while vstore falls from 1.0 to 0 V at 1 V/s | at most 0.1 | 0.018351 | V | slow | 8.0481e-05 | 0.018351 | met on the schematic | schematic |
+| Largest v_ok while vstore falls from 1.0 to 0 V at 0.3 V/ms, mismatch | at most 0.1 | 0.001712 | V | tt sample 10 | 0.00026719 | 0.001712 | met on the schematic | schematic |
+| Largest stop while vstore falls from 1.0 to 0 V at 0.3 V/ms, mismatch | at most 0.1 | 0.012121 | V | slow sample 8 | 0.0012307 | 0.012121 | met on the schematic | schematic |
+| Largest v_ok while vstore falls from 1.0 to 0 V at 1 V/s, mismatch | at most 0.1 | 0.027498 | V | slow sample 3 | 5.9463e-05 | 0.027498 | met on the schematic | schematic |
+| Largest stop while vstore falls from 1.0 to 0 V at 1 V/s, mismatch | at most 0.1 | 0.019495 | V | slow sample 2 | 5.0795e-05 | 0.019495 | met on the schematic | schematic |
+| stop delay after vstore falls through stop's falling trip at 0.3 V/ms | at most 50 | 36.78 | us | tt | 20.14 | 36.78 | met on the schematic | schematic |
+| v_ok delay after vstore falls through v_ok's falling trip at 0.3 V/ms (200 us is 60 mV of vstore) | at most 200 | 106.89 | us | slow | 50.46 | 106.89 | met on the schematic | schematic |
+| Detector supply current, vstore held at 1.5 V, v_ok and stop high | at most 3 | 2.4848 | nA | tt | 2.4848 | 2.4848 | met on the schematic | schematic |
 | Settle bench ends with its mean moving less than 2 mV between the last two windows (1 when it does) | at least 1 |  |  |  |  |  | not measured | extracted core |
-| Efficiency bench ends settled over whole regulation cycles (1 when it does) | at least 1 | 0 |  | tt vdd=0.35 | 0 | 0 | missed on the schematic | extracted core |
+| Efficiency bench ends settled over whole regulation cycles (1 when it does) | at least 1 | 1 |  | tt vdd=0.35 | 1 | 1 | met on the schematic | extracted core |
 | Wakeup bench ends settled (1 when it does) | at least 1 | 0 |  | tt vdd=0.3 | 0 | 0 | missed on the schematic | extracted core |
-| vstore's drop when pwr_off falls after the cascade has relaxed, 20 pF store | at most 50 | 169.09 | mV | fast vdd=0.3 | 169.09 | 169.09 | missed on the schematic | extracted core |
-| v_ok falls after the hand-back (count, reported) | no limit | 4 |  | fast vdd=0.3 | 4 | 4 | measured on the schematic (stretch) | extracted core |
-| Largest voltage across any two terminals of any device, regulated run | at most 1.95 | 2.0281 | V | fast vdd=0.38 | 1.6649 | 2.0281 | missed on the schematic | extracted core |
-| Forward current of every MOS source and drain junction while the clock runs, regulated, ss 70 C | at most 20 | 0.96422 | nA | slow temp=70 vdd=0.35 | 0.96422 | 0.96422 | met on the schematic | extracted core |
-| v_ok falls after rising, in regulation at 0.35 V input (count) | at most 0 | 11 |  | fast vdd=0.35 | 0 | 11 | missed on the schematic | extracted core |
-| v_ok falls after rising, in regulation at 0.35 V input, slow, 0 and 70 C (count) | at most 0 | 1 |  | slow temp=0 vdd=0.35 | 0 | 1 | missed on the schematic | extracted core |
-| v_ok falls after rising at 0.35 V input with 50 and 80 nA load (count) | at most 0 | 0 |  | tt load=5e-08 vdd=0.35 | 0 | 0 | met on the schematic | extracted core |
-| Efficiency bench at 50 and 80 nA ends settled with v_ok high (1 when it does) | at least 1 | 0 |  | tt load=5e-08 vdd=0.35 | 0 | 0 | missed on the schematic | extracted core |
+| v_ok falls after rising, in regulation at 0.35 V input (count) | at most 0 | 0 |  | tt vdd=0.35 | 0 | 0 | met on the schematic | extracted core |
+| v_ok falls after rising, in regulation at 0.35 V input, slow, 0 and 70 C (count) | at most 0 | 2 |  | slow temp=0 vdd=0.35 | 0 | 2 | missed on the schematic | extracted core |
 
 <!-- end of results -->
 
@@ -136,7 +136,7 @@ the pending list.
 | `make crossings` | each block's shortest bench at the crossed corners of signoff/crossings.toml (outside sign-off) |
 | `make devices-table` | rewrites doc/devices.rst from the devices bench |
 
-`.ci/run` installs what CI needs into a virtual environment and calls `make test`. On a fresh clone of ffd76f4 with an empty HOME it passed in 36 minutes on 8 cores, over the 30 minutes that CI is meant to take: the cold start from 0 V (wakeup) alone runs 27 minutes, and the detector's mismatch benches take another 40 minutes of CPU. Bench times are in the table of benches below.
+`.ci/run` installs what CI needs into a virtual environment and calls `make test`. On a fresh clone of d96103c with an empty HOME it passed in 40 minutes on 8 cores, over the 30 minutes that CI is meant to take: the spec check's runs add up to about 5 hours of CPU (18,200 s), more than 8 cores finish in 30 minutes, and the cold start from 0 V (wakeup) alone runs 27 minutes. Bench times are in the table of benches below.
 
 ## Ports
 
@@ -178,22 +178,22 @@ output to its proportional share, and the detector's latches to the state that a
 periods, and ends on a settling test over whole regulation cycles, or whole clock cycles where the
 pump does not skip (scripts/whole.py).
 
-| Bench | Deck | Figures | Longest run, b31a0b2 |
+| Bench | Deck | Figures | Longest run, d96103c |
 |---|---|---|---|
-| settle | benches/settle.sp | settled vstore at 0.30 V, v_ok rise and falls, burst input current, 60 periods and 3 ms | 604 s (tt) |
-| effic | benches/effic.sp | efficiency at 0.35 V and 25 nA over whole cycles, peak vstore, restart after stop, 60 periods and 3 ms | 696 s (tt) |
-| effload | benches/effload.sp | the effic bench at 50 and 80 nA | 633 s (tt, 50 nA) |
-| start | benches/start.sp | first full phase edge after the input step | 50 s (fast) |
-| offleak | benches/offleak.sp | input current and v_ok with pwr_off high and vstore held at 1.2 V | 7 s |
-| ctrlpow | benches/ctrlpow.sp | ring, logic and detector power at 0.35 V with no load | 437 s (tt) |
-| handback | benches/handback.sp | vstore's drop when pwr_off falls after a long hand-over | 211 s (fast) |
-| stress | scripts/stress.py run (benches/stress.sp) | largest voltage across any device, junction forward bias and current | 335 s (tt) |
-| wakeup | benches/wakeup.sp | cold start from 0 V at 0.30 V input, 350 periods | 1650 s (tt) |
-| ring, ringrun | benches/ring.sp, ringrun.sp (scripts/ring.py) | ring frequency, dead time, edges, chain delay, k nesting, header drop, held, stopped and restart figures on the extracted pump; ringrun the running part for mismatch | 164 s, 118 s |
+| settle | benches/settle.sp | settled vstore at 0.30 V, v_ok rise and falls, burst input current, 60 periods and 3 ms | 724 s (tt) |
+| effic | benches/effic.sp | efficiency at 0.35 V and 25 nA over whole cycles, peak vstore, restart after stop, 60 periods and 3 ms | 790 s (tt) |
+| effload | benches/effload.sp | the effic bench at 50 and 80 nA | 635 s (tt, 50 nA) |
+| start | benches/start.sp | first full phase edge after the input step | 60 s (fast) |
+| offleak | benches/offleak.sp | input current and v_ok with pwr_off high and vstore held at 1.2 V | 6 s |
+| ctrlpow | benches/ctrlpow.sp | ring, logic and detector power at 0.35 V with no load | 452 s (tt) |
+| handback | benches/handback.sp | vstore's drop when pwr_off falls after a long hand-over | 312 s (fast) |
+| stress | scripts/stress.py run (benches/stress.sp) | largest voltage across any device, junction forward bias and current | 326 s (fast) |
+| wakeup | benches/wakeup.sp | cold start from 0 V at 0.30 V input, 350 periods | 1625 s (tt) |
+| ring, ringrun | benches/ring.sp, ringrun.sp (scripts/ring.py) | ring frequency, dead time, edges, chain delay, k nesting, header drop, held, stopped and restart figures on the extracted pump; ringrun the running part for mismatch | 169 s, 126 s |
 | pump | benches/pump.sp | the extracted pump alone on driven phases (signoff/ccvd_pump.toml) | in the ccvd_pump run |
-| detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the pump's ripple, every ramp at 10 V/s | 139 s a sample, 30 samples |
-| ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop's rising delay | 59 s |
-| fall | benches/fall.sp | falling trips at 1 V/s, v_ok and stop delays at 0.3 V/ms, outputs below 1.0 V at both rates, detector current at 1.5 V | 67 s a run, 33 runs |
+| detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the pump's ripple, every ramp at 10 V/s | 133 s a sample, 30 samples |
+| ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop's rising delay | 75 s |
+| fall | benches/fall.sp | falling trips at 1 V/s, v_ok and stop delays at 0.3 V/ms, outputs below 1.0 V at both rates, detector current at 1.5 V | 63 s a run, 33 runs |
 | detector_rate | scripts/trim_search.py --rate-check | the detector bench, then every ramp at half its rate on the same die | not in CI (no row) |
 
 The start bench takes 90% of the vin pin, which sags while the precharge diodes charge the stages,
