@@ -871,3 +871,25 @@ that slows stop_gate's rise from vstore, which cuts vb. That was not rerun with 
 are back at those of a6faa23. The next cut keeps the lower trip, the wider hysteresis, the weak
 pull-up and the frozen ring, keeps the 0.29 pF capacitor, needs a phase lift without a floating
 stack, and must find the slow corner's loss before it lands.
+
+Hand-back drop
+--------------
+
+The hand-back bench at ff 70 C and 0.30 V drops vstore by 151.5 mV when pwr_off falls after 2 ms of
+hand-over (CI run of d96103c), against the project's own limit of 50 mV on 20 pF. A scratch copy of
+the bench with an ammeter on the pump's vstore pin showed where the charge goes. For about 6 us
+after pwr_off falls, the catch-up comparator is unbiased (vb and nbias come back from zero) and its
+output rises slowly through the middle, and the lvt inverter that reads it passes up to 0.8 uA from
+the store, about 2.3 pC, 115 mV of the drop. The blocker then closes with the fourth stage level
+with the store, and the rest is the 25 nA load while the relaxed cascade catches up.
+
+Three attempts: the catch-up comparator that holds the blocker open until the fourth stage is back
+at vstore (151.5 mV); the regulation rebuild above, which carries the same weak pull-up, 89.5 mV
+(CI run of ce88629) and 87.3 mV in its second version; and the weak pull-up alone, a plain-vt L 4
+pmos in that inverter on the cells of 0e3e375 (not committed, ``signoff sim signoff/cspump.toml
+handback --corner fast``), 87.5 mV with v_ok falling once. The weak pull-up takes the crowbar away;
+what is left is about 70 us of load before the blocker closes, 1.25 mV/us on 20 pF. Holding 50 mV
+needs the blocker closed within 40 us of pwr_off falling, and at ff 70 C the cascade has relaxed to
+0.46 V at stage 2 by then, so it needs a cascade kept charged through the hand-over, not a faster
+comparator. The weak pull-up is not in the cells yet, because it changes the drawn core and the
+sign-off run that would show it was not made.
