@@ -2,6 +2,7 @@
 
 .param pwroff_level=0 vin_start=0
 .include benches/harness.sp
+.include benches/pwroff_driven.sp
 .param iok={load - 1n}
 .include benches/preset.sp
 .include benches/effic_run.sp

@@ -3,6 +3,7 @@
 
 .param pwroff_level={vhi} vin_start=0
 .include benches/harness.sp
+.include benches/pwroff_driven.sp
 
 * after the harness, whose default (no hand-back within the run) would otherwise win
 .param handback_s=2m

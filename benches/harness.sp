@@ -11,12 +11,6 @@ cstore vstore 0 20p
 vmload vstore vload 0
 bload vload 0 i = tanh(v(vload)/0.05) * (1n + {iok}*0.5*(1 + tanh((v(v_ok) - 0.5*v(vload) - 0.1)/0.02)))
 
-* pwr_off from the 1.2 V domain through 10 kohm, level set by each bench; it
-* falls at handback_s (after every run unless a bench sets it)
-.param handback_s=1
-vpwroff pwroff_drive 0 pwl(0 {pwroff_level} {handback_s} {pwroff_level} {handback_s+100n} 0)
-rpwroff pwroff_drive pwr_off 10k
-
 .include benches/trim.sp
 
 .include cells/cspump.sp

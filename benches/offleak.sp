@@ -2,6 +2,7 @@
 
 .param pwroff_level={vhi} vin_start={vdd}
 .include benches/harness.sp
+.include benches/pwroff_driven.sp
 
 * Code 7 replaces the fixture's code, because it has the highest falling trip,
 * above 1.2 V on a legal die.

@@ -3,6 +3,7 @@
 
 .param pwroff_level=0 vin_start=0
 .include benches/harness.sp
+.include benches/pwroff_driven.sp
 .include benches/preset.sp
 
 * transient to stress_stop, saved from stress_start

@@ -261,7 +261,8 @@ def start(w):
     The settled vin is the mean of the vin pin over the last quarter of the run. A phase
     counts once it has been below 10% of that value after the pin first reached 90% of
     it, and its edge is its next rise through 90%. A phase that comes up with the clock
-    rail during the input ramp is therefore no edge, nor is any falling edge.
+    rail during the input ramp is therefore no edge, nor is any falling edge. pwr_off's
+    peak is printed beside it, for the runs that leave pwr_off undriven.
     """
     t = w["time"]
     tail = t >= t[-1] - VIN_SETTLED_SHARE * (t[-1] - t[0])
@@ -270,7 +271,7 @@ def start(w):
         raise waves.WaveError(f"settled vin {vin:g} V is not positive")
     ready = waves.crossings(t, w["vin"], 0.9 * vin)
     ready = float(ready[0]) if len(ready) else float(t[0])
-    figures = {"vin_settled_v": vin}
+    figures = {"vin_settled_v": vin, "pwroff_peak_mv": 1e3 * float(np.max(w["pwroff"]))}
     edges, lows, highs = [], [], []
     for name in ("ph1", "ph2"):
         phase = w[name]

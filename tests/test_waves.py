@@ -220,8 +220,10 @@ def test_settle_fails_when_regulation_leaves_no_two_windows(tmp_path):
         whole.settle(waves.read(write(tmp_path / "w.txt", clocked(t, saw, vok=saw, stop=stop))))
 
 
-def run_start(tmp_path, ph1, ph2, vin, t):
-    return whole.start(waves.read(write(tmp_path / "w.txt", {"time": t, "ph1": ph1, "ph2": ph2, "vin": vin})))
+def run_start(tmp_path, ph1, ph2, vin, t, pwroff=None):
+    pwroff = np.zeros_like(t) if pwroff is None else pwroff
+    return whole.start(waves.read(write(tmp_path / "w.txt", {"time": t, "ph1": ph1, "ph2": ph2, "vin": vin,
+                                                            "pwroff": pwroff})))
 
 
 def test_start_first_edge_either_phase(tmp_path):
@@ -233,6 +235,23 @@ def test_start_first_edge_either_phase(tmp_path):
         figures = run_start(tmp_path, ph1, ph2, vin, t)
         assert figures["first_edge_us"] == pytest.approx(48.4, abs=0.05)
         assert figures["vin_settled_v"] == pytest.approx(0.28)
+
+
+def test_start_pwr_off_peak(tmp_path):
+    t = np.linspace(0, 200e-6, 20001)
+    phase = np.clip((t - 40e-6) / 10e-6, 0, 1) * 0.3
+    # the input step kicks pwr_off to 25 mV, and it bleeds off
+    pwroff = np.where(t < 1e-6, 0.025 * t / 1e-6, 0.025 * np.exp(-(t - 1e-6) / 50e-6))
+    figures = run_start(tmp_path, phase, np.zeros_like(t), np.full_like(t, 0.3), t, pwroff)
+    assert figures["pwroff_peak_mv"] == pytest.approx(25, abs=0.01)
+
+
+def test_start_without_pwr_off_fails(tmp_path):
+    t = np.linspace(0, 100e-6, 1001)
+    path = write(tmp_path / "w.txt", {"time": t, "ph1": np.zeros_like(t), "ph2": np.zeros_like(t),
+                                      "vin": np.full_like(t, 0.3)})
+    code, _ = wavefiles.run_script(SCRIPT, "start", path)
+    assert code != 0
 
 
 def test_start_a_phase_that_powers_up_high_is_no_edge(tmp_path):

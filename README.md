@@ -171,8 +171,10 @@ isolated p-wells over a deep n-well per stage.
 ## Benches
 
 Whole-circuit benches drive vin from an ideal step behind 10 kΩ with a 1 µs edge, load vstore with
-20 pF, 1 nA and 24 nA enabled by v_ok, drive pwr_off through 10 kΩ and strap trim through 100 kΩ
-(benches/harness.sp). Benches that start near steady state preset vstore to 1.15 V, each stage
+20 pF, 1 nA and 24 nA enabled by v_ok, and strap trim through 100 kΩ (benches/harness.sp). They drive
+pwr_off through 10 kΩ (benches/pwroff_driven.sp), except the start bench, which leaves pwr_off to the
+1.2 V domain's own driver (the kit's sky130_fd_sc_hd__inv_1) and 20 fF of route. That domain is
+unpowered in a cold start, and the row first_edge_driven powers it with its input high. Benches that start near steady state preset vstore to 1.15 V, each stage
 output to its proportional share, and the detector's latches to the state that a rising supply leaves
 (benches/preset.sp). Each whole-circuit transient measures the ring's period, runs a set number of
 periods, and ends on a settling test over whole regulation cycles, or whole clock cycles where the
@@ -183,7 +185,7 @@ pump does not skip (scripts/whole.py).
 | settle | benches/settle.sp | settled vstore at 0.30 V, v_ok rise and falls, burst input current, 60 periods and 3 ms | 724 s (tt) |
 | effic | benches/effic.sp | efficiency at 0.35 V and 25 nA over whole cycles, peak vstore, restart after stop, 60 periods and 3 ms | 790 s (tt) |
 | effload | benches/effload.sp | the effic bench at 50 and 80 nA | 635 s (tt, 50 nA) |
-| start | benches/start.sp | first full phase edge after the input step | 60 s (fast) |
+| start | benches/start.sp | first full phase edge after the input step, 1.2 V domain unpowered or powered, and pwr_off's peak | 60 s (fast) |
 | offleak | benches/offleak.sp | input current and v_ok with pwr_off high and vstore held at 1.2 V | 6 s |
 | ctrlpow | benches/ctrlpow.sp | ring, logic and detector power at 0.35 V with no load | 452 s (tt) |
 | handback | benches/handback.sp | vstore's drop when pwr_off falls after a long hand-over | 312 s (fast) |
