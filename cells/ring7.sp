@@ -11,6 +11,10 @@ xhoff vck pwr_off vin vin sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 ad=116 as=116
 
 * pwr_off pull-down
 * An unpowered 1.2 V domain leaves pwr_off floating, so it is held low from vin.
+* The input step couples pwr_off up through the header's gate by about 80% of the
+* step, and the chain sinks almost nothing at ss 0 C, so xpoc holds it down by
+* capacitive division.
+xpoc pwr_off vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=2 m=2
 xpd1 pwr_off vin pd1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd2 pd1 vin pd2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd3 pd2 vin pd3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
