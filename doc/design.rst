@@ -14,7 +14,7 @@ Normal operation
 
 **Start.** When vin appears with pwr_off low, the precharge diodes lift every stage output to about
 vin, the header connects vin to vck, and the cold ring starts on vck. Its first phase edge comes within
-tens of microseconds. The doublers lift vstore through the output blocker, which closes once the
+tens of microseconds, with pwr_off undriven as it is while the 1.2 V domain is off (see Hand-back). The doublers lift vstore through the output blocker, which closes once the
 catch-up comparator sees the fourth stage above vstore (unbiased at a low store, it closes at once).
 Once vstore is a PMOS threshold above the first stage, the clock path changes to the warm ring on the
 boosted rail vb, taken from the first stage. v_ok and stop stay low while vstore is low, so a
@@ -35,8 +35,15 @@ converter may hold vstore at 1.2 V, below the falling trip of a legal die.
 
 **Hand-back.** When pwr_off falls, the header reconnects vck and the clock restarts. The blocker
 stays open until the catch-up comparator sees the fourth stage at vstore again, so the store is not
-dumped into a cascade that relaxed during a long hand-over. A weak pull-down inside ring7 holds pwr_off
-low while the 1.2 V domain is off.
+dumped into a cascade that relaxed during a long hand-over.
+
+**pwr_off while the 1.2 V domain is off.** The boost converter that powers the 1.2 V domain waits for
+v_ok, so nothing drives pwr_off during a cold start. The input step couples pwr_off up through the
+header's gate by about 80% of the step, and ring7's weak pull-down from vin sinks almost nothing at
+ss 0 C and 0.30 V. A 3.6 pF MIM capacitor from pwr_off to vss inside ring7 therefore takes that
+coupling, and the pull-down only holds pwr_off against leakage afterwards. The start bench leaves
+pwr_off to the unpowered domain's own driver (rows first_edge and, with the domain powered,
+first_edge_driven).
 
 **Trim.** trim2 to trim0 are strapped per die to vstore or vss. Code 4 is the untrimmed centre, and
 both trips rise with the code, about 22 mV a step. The whole-circuit benches strap code 4 through

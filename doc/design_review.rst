@@ -208,3 +208,24 @@ corners were then reviewed by working cases by hand from the device table and th
      - The stopped vstore loss is measured without the detector, and the first-edge budget counts the
        chain as measured.
      - ring (row vstore_loss_stopped), start (row first_edge)
+
+Second cut
+----------
+
+Findings on the second cut, each shown by a bench case that the project's own benches had not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - ss 0 C, 0.30 V, 1.2 V domain unpowered. The input step lifts pwr_off to 249 mV through the
+       header's gate, and no phase edge comes.
+     - critical
+     - 3.6 pF from pwr_off to vss in ring7.
+     - start (rows first_edge, first_edge_driven)

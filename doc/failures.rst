@@ -893,3 +893,22 @@ needs the blocker closed within 40 us of pwr_off falling, and at ff 70 C the cas
 0.46 V at stage 2 by then, so it needs a cascade kept charged through the hand-over, not a faster
 comparator. The weak pull-up is not in the cells yet, because it changes the drawn core and the
 sign-off run that would show it was not made.
+
+pwr_off lifted by the input step while the 1.2 V domain is off
+---------------------------------------------------------------
+
+During a cold start the 1.2 V domain is unpowered, because the boost converter that supplies it waits
+for v_ok, so nothing drives pwr_off. Every whole-circuit bench drove pwr_off from 0 V through 10 kΩ,
+and the start bench therefore never ran that case. With pwr_off left to the unpowered domain's driver
+(sky130_fd_sc_hd__inv_1 with its rail and input at 0 V) and 20 fF of route, the input step coupled
+pwr_off up through the power-off header's gate to 249 mV at ss 0 C and 0.30 V. ring7's pull-down, six
+nfet_01v8_lvt of L 20 in series with their gates on vin, sinks almost nothing there, so the header had
+about 60 mV of gate drive and the start bench saw no phase edge within 250 us. tt gave 70.9 us and ff
+70 C 10.7 us, against 25.0 and 6.64 us with pwr_off driven (``signoff sim signoff/cspump.toml start
+--corner C --at vdd=0.30 --at domain_on=0,1`` on commit 5a1733c).
+
+Fix: a 3.6 pF MIM capacitor from pwr_off to vss in ring7 takes the coupling by capacitive division.
+Scratch copies of the start deck at slow with a capacitor added at the top gave 53.6, 39.7, 36.6,
+35.4, 34.7 and 33.4 us for 1, 2, 3, 4, 5 and 10 pF. On commit c3c64ea the same runs gave 35.3 us
+at slow, 25.1 us at tt and 6.65 us at fast with the domain unpowered, and pwr_off peaked at 22.6,
+27.3 and 38.4 mV.

@@ -146,7 +146,7 @@ the pending list.
 | vss | ground | | substrate and return |
 | vstore | output, supply | 0 to 1.9 V | storage node; storage capacitor and load outside |
 | v_ok | output | vstore | high while vstore is above the rising threshold, held high while pwr_off is high |
-| pwr_off | input | 1.2 V | high stops the pump; weak pull-down inside |
+| pwr_off | input | 1.2 V | high stops the pump; 3.6 pF to vss and a weak pull-down inside |
 | trim[2:0] | input, static | vstore | detector trim code, strapped to vstore or vss (pins trim2, trim1, trim0) |
 
 Code 4 (trim2 high) is the untrimmed centre code; trips rise with the code, about 22 mV a step.
@@ -155,7 +155,7 @@ Code 4 (trim2 high) is the untrimmed centre code; trips rise with the code, abou
 
 | Block | File | Contents |
 |---|---|---|
-| ring7 | cells/ring7.sp | power-off header, pwr_off pull-down, stop buffer on vstore, boosted rail vb (first-stage switch, warm comparator, selector, stop switch), cold ring on vck, poly-biased starved warm ring on vb, tap select |
+| ring7 | cells/ring7.sp | power-off header, pwr_off capacitor and pull-down, stop buffer on vstore, boosted rail vb (first-stage switch, warm comparator, selector, stop switch), cold ring on vck, poly-biased starved warm ring on vb, tap select |
 | clkgen | cells/clkgen.sp | NOR windows for the phases and the boosted clocks from four ring taps, phase drivers (PMOS source on vck, gates on vb), k-clock drivers |
 | ccvd_pump | cells/ccvd_pump.sp | four CCVD stages with 50 pF MIM flying capacitors and bootstrapped switches, precharge diodes, output blocker with its catch-up comparator |
 | vdet | cells/vdet.sp | native-device reference, beta-multiplier bias, ratioed divider of dynamic-threshold units, v_ok and stop comparators with current hysteresis, trim, start-up hold, pwr_off hold |
