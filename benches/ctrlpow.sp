@@ -24,11 +24,28 @@ set wr_vecnames
 save v(vsrc) v(vin) v(s1) v(vck) v(vb) v(vstore) v(stop) v(ph1)
 save i(vmring) i(vmboost) i(vmrstore) i(vmlogic) i(vmpre) i(vmdrv) i(vmdet)
 
-* ring period, then the run
-let cycles = 60
-let least_s = 2m
-set ring_clock = ph1
-.include benches/period.sp
+* Runs in steps until stop has fallen below a fifth of vstore power_falls times after
+* steady_s, which leaves whole.py 40 whole regulation cycles in steady state.
+let steady_s = 0.5m
+let step_s = 0.5m
+let power_falls = 42
+let tend = steady_s + step_s
+stop when time > $&tend
+tran 0.1u 100m
+repeat 40
+  let low = (v(stop) lt 0.2 * v(vstore)) & (time gt steady_s)
+  let n = length(low)
+  let falls = mean(low[1,n-1] gt low[0,n-2]) * (n - 1)
+  if falls ge power_falls
+    break
+  end
+  let tend = tend + step_s
+  delete all
+  stop when time > $&tend
+  resume
+end
+let run_us = tend * 1e6
+echo "run_us = $&run_us"
 
 let vin = v(vin)
 let iring = i(vmring)

@@ -14,6 +14,10 @@ import waves
 # constants of the store (20 pF on 2 MOhm), must agree in mean and in drift
 CLOCK_CYCLES = 10
 REGULATION_CYCLES = 1
+
+# control power: a mean over this many whole regulation cycles at the end of the run, which
+# the deck runs long enough to leave in steady state
+POWER_CYCLES = 40
 WINDOW_S = 200e-6
 SETTLED_MV = 2.0
 DRIFT_MV_PER_MS = 5.0
@@ -219,17 +223,19 @@ def handback(w):
 
 
 def ctrlpow(w):
-    """Means over whole regulation cycles, at least one; free-running clock cycles if none.
+    """Means over the last POWER_CYCLES whole regulation cycles; free-running clock cycles
+    if stop never rose twice.
 
     A regulation cycle runs between full rises of stop, so that a stop hovering near half of
     vstore, where it would cross a single level many times, gives no false short cycle.
+    Single cycles differ by up to a factor of two, so fewer than POWER_CYCLES fail.
 
     ring7 takes power from vin, from s1 on its boost input and from vstore, and passes vck
     and vb on to clkgen. Its net power leaves out clkgen's drivers on vck and vb and counts
     clkgen's window logic on vlog apart."""
     stops = full_stop_rises(w)
     if len(stops) >= 2:
-        edges, count, kind = stops, min(len(stops) - 1, REGULATION_CYCLES), "regulation"
+        edges, count, kind = stops, POWER_CYCLES, "regulation"
     else:
         edges, count, kind = clock_edges(w), CLOCK_CYCLES, "clock"
     window = waves.last_cycles(edges, count)
@@ -252,6 +258,8 @@ def ctrlpow(w):
         "p_logic_nw": p_logic,
         "p_det_nw": p_det,
         "regulating": int(kind == "regulation"),
+        "power_start_us": 1e6 * window[0],
+        "power_window_us": 1e6 * (window[1] - window[0]),
     }
 
 

@@ -350,13 +350,17 @@ def control_columns(t, burst, vstore, stop):
                    ipre=during(20e-9), ilogic=during(5e-9), idet=np.full_like(t, 2e-9))
 
 
-def test_ctrlpow_over_one_regulation_cycle(tmp_path):
-    t = np.linspace(0, 30e-6, 30001)
+def test_ctrlpow_over_the_last_forty_regulation_cycles(tmp_path):
+    t = np.linspace(0, 450e-6, 450001)
     saw = 1.45 + 0.1 * ((t % 10e-6) / 10e-6)
     stop = np.where((t % 10e-6) > 8e-6, saw, 0.0)
     columns = control_columns(t, (t % 10e-6) < 2e-6, saw, stop)
+    # the detector draws more before the last 40 cycles, which start at 48 us
+    columns["idet"] = np.where(t < 48e-6, 10e-9, 2e-9)
     figures = whole.ctrlpow(waves.read(write(tmp_path / "w.txt", columns)))
     assert figures["regulating"] == 1
+    assert figures["power_start_us"] == pytest.approx(48, abs=0.01)
+    assert figures["power_window_us"] == pytest.approx(400, abs=0.01)
     assert figures["p_ring_boost_nw"] == pytest.approx(3.9, rel=2e-3)
     assert figures["p_ring_store_nw"] == pytest.approx(1.5, rel=2e-3)
     assert figures["p_ring_nw"] == pytest.approx(7.0 - 4.08 - 3.0 + 3.9 + 1.5, rel=2e-3)
@@ -365,17 +369,28 @@ def test_ctrlpow_over_one_regulation_cycle(tmp_path):
     assert figures["p_ctrl_nw"] == pytest.approx(5.32 + 0.6 + 3.0, rel=2e-3)
 
 
-def test_ctrlpow_a_hovering_stop_is_no_regulation_cycle(tmp_path):
-    t = np.linspace(0, 30e-6, 30001)
+def test_ctrlpow_fewer_than_forty_regulation_cycles_fail(tmp_path):
+    t = np.linspace(0, 400e-6, 400001)
     saw = 1.45 + 0.1 * ((t % 10e-6) / 10e-6)
-    hover = (t > 23e-6) & (t < 25e-6)
+    stop = np.where((t % 10e-6) > 8e-6, saw, 0.0)
+    columns = control_columns(t, (t % 10e-6) < 2e-6, saw, stop)
+    with pytest.raises(waves.WaveError):
+        whole.ctrlpow(waves.read(write(tmp_path / "w.txt", columns)))
+
+
+def test_ctrlpow_a_hovering_stop_is_no_regulation_cycle(tmp_path):
+    t = np.linspace(0, 430e-6, 430001)
+    saw = 1.45 + 0.1 * ((t % 10e-6) / 10e-6)
+    hover = (t > 423e-6) & (t < 425e-6)
     chatter = 0.5 + 0.1 * np.sign(np.sin(2 * np.pi * t / 0.2e-6))
     stop = np.where((t % 10e-6) > 8e-6, saw, np.where(hover, chatter * saw, 0.0))
     columns = control_columns(t, (t % 10e-6) < 2e-6, saw, stop)
     columns["iringstore"] = np.where(hover, 51e-9, 1e-9)
     figures = whole.ctrlpow(waves.read(write(tmp_path / "w.txt", columns)))
     assert figures["regulating"] == 1
-    assert figures["p_ring_store_nw"] == pytest.approx(1.5 + 50 * 1.49 * 0.2, rel=2e-3)
+    # one window of 40 cycles, 2 us of it hovering
+    assert figures["power_window_us"] == pytest.approx(400, abs=0.01)
+    assert figures["p_ring_store_nw"] == pytest.approx(1.5 + 50 * 1.49 * 0.005, rel=2e-3)
     assert figures["p_det_nw"] == pytest.approx(3.0, rel=2e-3)
 
 
