@@ -102,7 +102,9 @@ xrnn2 rnx off_n vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0.122
 * because a closed blocker keeps s4 at vstore plus its own drop
 xrunp run run_n vstore vstore sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrunn run run_n vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbhp behind ahead vstore vstore sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ahead slews through the middle after each restart, so behind's pull-up is plain vt and
+* long; an lvt pull-up crowbarred the store for microseconds on every restart
+xbhp behind ahead vstore vstore sky130_fd_pr__pfet_01v8 l=4 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbhn behind ahead vss vss sky130_fd_pr__nfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclp1 clx run_n vstore vstore sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclp2 closed behind clx vstore sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -41,8 +41,10 @@ xsk3 sk2 vin sk3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218
 xsk4 sk3 vin sk4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsk5 sk4 vin sk5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsk6 sk5 vin vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* holds stop_gate against the kick of vb's switch while vin steps up
-xsgc stop_gate vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* holds stop_gate against the kick of vb's switch while vin steps up. Its bottom plate is
+* on stop, which sits at vss through a cold start and moves with stop_gate on every stop
+* edge, so the buffer does not charge it from vstore in each regulation cycle.
+xsgc stop_gate stop sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * boosted rail: vck while warm is low, the pump's first stage once it is high
 * boost reaches the rail only while pwr_off is low.

@@ -314,21 +314,24 @@ proc draw_control {} {
         rnp1 1 0.42 vstore run_n stop_n
         rnp2 1 0.42 vstore run_n off_n
         runp 1 0.42 vstore run run_n
-        bhp 1 0.42 vstore behind ahead
+        bhp 4 0.42 vstore behind ahead
         clp1 1 0.42 vstore clx run_n
         clp2 1 0.42 clx closed behind
         bgp 1 0.42 vstore block_gate closed
         cm2 1 2 vstore cg cg
         block 4 0.42 vstore s4 block_gate
     }
+    # plain vt where the netlist has it
+    set plain {bhp}
     foreach {name l w left right gate} $prow {
+        set type [expr {$name in $plain ? "pfet_01v8" : "pfet_01v8_lvt"}]
         set x [expr {$x + $l/2.0 + 1.0}]
         # the gate wires of both rows meet the gate tracks from opposite sides,
         # so a pmos never sits over an nmos gate
         while {[llength [lmap v $xn {expr {abs($v - $x) < 0.7 ? 1 : [continue]}}]]} {
             set x [expr {$x + 0.2}]
         }
-        set g [mos x$name pfet_01v8_lvt $w $l $x $yp 0 $P($left) $P($right) $G($gate)]
+        set g [mos x$name $type $w $l $x $yp 0 $P($left) $P($right) $G($gate)]
         if {$left eq "vstore"} { tie $g }
         set x [expr {$x + $l/2.0 + 1.2}]
     }
