@@ -25,8 +25,10 @@ whose load the benches model as 24 nA more. Near 1.45 V the stop comparator cuts
 rings, the logic and the drivers and leaves both phases at vck. The blocker opens while stopped, so the
 store does not leak back into the cascade. When vstore falls below the stop trip's falling threshold,
 vb returns, the warm ring restarts from an unpowered rail, and the blocker closes again once the fourth
-stage has caught up with vstore. The pump therefore runs in bursts whose rate follows the load. stop falls a few tens
-of microseconds after vstore passes that threshold (see Detector).
+stage has caught up with vstore. The catch-up comparator's output slews through the middle after each
+restart, so the inverter that reads it has a weak plain-vt pull-up that passes little from the store
+meanwhile. The pump therefore runs in bursts whose rate follows the load. stop falls a few tens of
+microseconds after vstore passes that threshold (see Detector).
 
 **Hand-over.** Once the boost converter runs, it raises pwr_off from its 1.2 V domain. pwr_off turns
 the header off and cuts the first stage from vb, which leaves the rings, clkgen and the drivers
@@ -244,10 +246,12 @@ Control power
 
 The ctrlpow bench (benches/ctrlpow.sp) runs the four blocks as in the top cell with no load from the
 preset cascade, with the clock path's branches and the detector on the ammeters of
-benches/clock_meters.sp. Its figures are means over the last regulation cycle, from one rise of stop
-past 80% of vstore to the next. ring7's power is its input from vin, s1 and vstore less what it passes
-to clkgen on vck and vb. The figures below come from the ctrlpow run at tt and 0.35 V of ``make
-signoff`` on commit e2bee77, over one regulation cycle.
+benches/clock_meters.sp. It runs until stop has fallen 42 times after 0.5 ms, and its figures are
+means over the last 40 whole regulation cycles, each from one rise of stop past 80% of vstore to the
+next. Single cycles differ by up to a factor of two, so a shorter window is a sample rather than the
+mean. ring7's power is its input from vin, s1 and vstore less what it passes to clkgen on vck and vb.
+The figures below come from ``signoff sim signoff/cspump.toml ctrlpow --corner tt --at vdd=0.35`` on
+the cells of commit 8decbe6, over 40 cycles from 0.65 to 4.45 ms.
 
 .. list-table::
    :header-rows: 1
@@ -255,20 +259,20 @@ signoff`` on commit e2bee77, over one regulation cycle.
    * - Part
      - Power (nW)
    * - ring7, net of what it passes to clkgen (vin, s1 and vstore)
-     - 13.0
+     - 13.1
    * - of which from vstore (stop buffer, warm detection)
      - 7.0
    * - clkgen window logic (vlog)
-     - 5.9
+     - 3.2
    * - detector
-     - 8.2
+     - 6.7
    * - total (limit 30 at typical)
-     - 27.1
+     - 22.9
 
-ring7 takes 36.9 nW from s1 on its boost input. What it passes on vb to clkgen's pre-drivers and
-boosted clocks is driver power and is not in this total; the window logic's share is the row above. Before the detector's
-output stages were rebuilt the stop path never regulated, stop sat between 0.40 and 0.50 V for most
-of the cycle, and ring7 took 32.6 nW from vstore through its stop buffer (doc/failures.rst).
+ring7 takes 22.6 nW from s1 on its boost input. What it passes on vb to clkgen's pre-drivers and
+boosted clocks is driver power and is not in this total; the window logic's share is the row above.
+In that run the clock ran for 45% of the time and a regulation cycle lasted 95 us on average. Single
+cycles ranged from 12.1 to 48.8 nW.
 
 Clock path
 ----------
@@ -285,7 +289,11 @@ capacitors of its switches on k1, k1b, k2 and k2b. It runs from two rails.
   two PMOS are driven from opposite domains so that neither side is left without gate drive. A stop
   switch between the selector and vb cuts vb while stop is high, so the rings, the window logic, the
   pre-drivers and the boosted clocks are unpowered between bursts, and both phases rest at vck with no
-  path to vss. Every restart is therefore a start from an unpowered rail.
+  path to vss. Every restart is therefore a start from an unpowered rail. The switch's gate
+  (stop_gate) is driven from stop by a buffer on vstore, and a 0.29 pF MIM from stop_gate to stop
+  holds it against the kick of the switch while vin steps up. stop sits at vss through a cold start,
+  and on every stop edge it moves stop_gate with it at once, so the voltage across the capacitor
+  hardly changes over a regulation cycle.
 
 Two rings share one set of taps. The cold ring is seven plain inverters on vck, slowed by a small MIM
 capacitor on each node so that its half period stays well above the driver chain's delay. It runs the
@@ -686,10 +694,11 @@ made by ``signoff sim signoff/cspump.toml detector_rate --corner tt,slow,fast -j
      - 1.215
      - rampslow
 
-At the same code, stop rises at least 194 mV above v_ok on every sample of the detector runs (codes 0
-to 7, 27 C). v_ok falls at least 56 mV below its rising trip and stop about 20 mV below its own, so
-v_ok's falling trip stays more than 200 mV under stop's and v_ok does not fall while the pump
-regulates.
+In the detector bench on the detector as it is now (``signoff sim signoff/cspump.toml detector`` on
+562c704), the lowest stop rising trip at the chosen code is 1.303 V (slow sample 8, code 0), about
+100 mV above the 1.20 V to which v_ok is trimmed. v_ok falls at least 52 mV below its rising trip
+and stop about 20 mV below its own, so v_ok's falling trip stays more than 100 mV under stop's and
+v_ok does not fall while the pump regulates.
 
 The figures above were made on the detector as committed in e2fdc0f, with the falling trips from a
 third ramp at 0.1 V/s. Since then the output stages have been rebuilt twice (Output stages above and

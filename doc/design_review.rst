@@ -229,3 +229,9 @@ Findings on the second cut, each shown by a bench case that the project's own be
      - critical
      - 3.6 pF from pwr_off to vss in ring7.
      - start (rows first_edge, first_edge_driven)
+   * - SR2
+     - tt, 0.35 V, no load. Over 40 regulation cycles the control power is 33.4 nW, not the 27.1 nW of
+       one cycle.
+     - major
+     - stop_gate's holding capacitor on stop, and a weak pull-up after the catch-up comparator.
+     - ctrlpow (row p_control)

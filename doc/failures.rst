@@ -912,3 +912,47 @@ Scratch copies of the start deck at slow with a capacitor added at the top gave 
 35.4, 34.7 and 33.4 us for 1, 2, 3, 4, 5 and 10 pF. On commit c3c64ea the same runs gave 35.3 us
 at slow, 25.1 us at tt and 6.65 us at fast with the domain unpowered, and pwr_off peaked at 22.6,
 27.3 and 38.4 mV.
+
+Control power from one regulation cycle
+---------------------------------------
+
+The ctrlpow bench averaged over the last single regulation cycle of a run of about 2 ms, and its
+27.1 nW (sign-off run of e2bee77) was one of the low cycles: at tt and 0.35 V single cycles range from
+about 18 to 48 nW. Over the last 40 whole cycles of a longer run the same cells gave 33.4 nW against
+30 nW (``signoff sim signoff/cspump.toml ctrlpow --corner tt --at vdd=0.35`` on the cells of
+9832a8b). The clock ran for 88% of the time, because stop's trip sits within tens of millivolts of
+the pump's no-load output at tt, and two costs came back on every cycle: ring7 took about 0.5 pC
+from vstore on each rise of stop, and on each restart the inverter that reads the catch-up
+comparator crowbarred the store while the comparator's output slewed through the middle ('Bursts
+spent on the stop edges'), so vstore dipped by up to 200 mV and the pump had to run longer.
+
+The attempts, each measured by the ctrlpow deck over 40 cycles (scratch copies of the bench with the
+cells edited, unless a commit is named):
+
+- behind's pull-up a plain-vt pmos of L 4 in place of the lvt L 1: 43.5 nW. The store no longer dipped
+  on a restart, so it reached stop's trip sooner, and stop rose every 42 us instead of every 70 us.
+- stop's trip lowered by a wider reference device in the stop comparator, with that pull-up: 14.2 nW
+  for twice the width and 22.5 nW for 1.5 times (signoff sim on the working cells), 29.0 and 29.2 nW
+  for 1.2 and 1.3 times. The ratio of 1.5 moved the lowest stop trip over ten samples a corner from
+  1.303 to 1.242 V (detector bench, slow sample 8), about 40 mV above the 1.20 V that v_ok is trimmed
+  to, stop's falling delay at tt rose to 42.7 us (49.0 us for twice the width, 36.8 us in the CI run
+  of d96103c), and at ff 70 C stop
+  rose to 1.0 V for some microseconds after a step of vstore to 1.0 V (detstep). Not taken.
+- four and six hysteresis units on the stop comparator instead of two, with the pull-up: 23.0 and
+  13.9 nW. The units hang from the bias resistor that v_ok's comparator shares, and they lift stop's
+  rising trip towards the pump's no-load output. Not taken.
+- stop_gate's holding capacitor moved from vss to stop, without the pull-up: 22.1 nW, but the cold
+  start from 0 V reached only 1.22 V in 11 ms and v_ok did not rise within the wakeup bench's
+  350 periods.
+
+Fix: the capacitor on stop and the pull-up together. On every stop edge stop now moves stop_gate at
+once, so the capacitor's voltage hardly changes over a cycle and vb is cut without waiting for the
+buffer, and the store no longer dips on a restart. ctrlpow gave 22.9 nW over 40 cycles, with the
+clock running 45% of the time and cycles of 95 us on average (cells of 8decbe6).
+
+The effic bench's settling test at tt is sensitive to small changes of the circuit. It gave a
+change of 0.13 mV between its last two windows on e872f65 (settled, as on d96103c), 12.1 mV on
+c3c64ea, whose only change is the capacitor on pwr_off that the bench holds at 0 V through 10 kΩ,
+and -0.76 mV on 8decbe6. The e872f65 run moved by 6.7 and 7.8 mV between windows of 0.5 and 1 ms,
+so a pass over two windows of about 200 us is one sample of a mean that wanders by several
+millivolts from one millisecond to the next.

@@ -187,7 +187,7 @@ pump does not skip (scripts/whole.py).
 | effload | benches/effload.sp | the effic bench at 50 and 80 nA | 635 s (tt, 50 nA) |
 | start | benches/start.sp | first full phase edge after the input step, 1.2 V domain unpowered or powered, and pwr_off's peak | 60 s (fast) |
 | offleak | benches/offleak.sp | input current and v_ok with pwr_off high and vstore held at 1.2 V | 6 s |
-| ctrlpow | benches/ctrlpow.sp | ring, logic and detector power at 0.35 V with no load | 452 s (tt) |
+| ctrlpow | benches/ctrlpow.sp | ring, logic and detector power at 0.35 V with no load, over the last 40 whole regulation cycles | 452 s (tt) |
 | handback | benches/handback.sp | vstore's drop when pwr_off falls after a long hand-over | 312 s (fast) |
 | stress | scripts/stress.py run (benches/stress.sp) | largest voltage across any device, junction forward bias and current | 326 s (fast) |
 | wakeup | benches/wakeup.sp | cold start from 0 V at 0.30 V input, 350 periods | 1625 s (tt) |
