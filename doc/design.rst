@@ -14,8 +14,9 @@ Normal operation
 
 **Start.** When vin appears with pwr_off low, the precharge diodes lift every stage output to about
 vin, the header connects vin to vck, and the cold ring starts on vck. Its first phase edge comes within
-tens of microseconds, with pwr_off undriven as it is while the 1.2 V domain is off (see Hand-back). The doublers lift vstore through the output blocker, which closes once the
-catch-up comparator sees the fourth stage above vstore (unbiased at a low store, it closes at once).
+tens of microseconds, with pwr_off undriven as it is while the 1.2 V domain is off (see below). The
+doublers lift vstore through the output blocker, which closes once the catch-up comparator sees the
+fourth stage above vstore (unbiased at a low store, it closes at once).
 Once vstore is a PMOS threshold above the first stage, the clock path changes to the warm ring on the
 boosted rail vb, taken from the first stage. v_ok and stop stay low while vstore is low, so a
 discharged store never holds the clock.
