@@ -38,7 +38,7 @@ The model, the sequencer and its flow are not built yet.
 
 <!-- results: written by scripts/results_table.py -->
 
-Figures from the signoff run inside .ci/run on a fresh clone of commit d96103c with an empty HOME, 2026-12-21, 8 cores (whole CI 2409 s, spec check 2316 s, verdict SIGNOFF OPEN for cspump and SIGNOFF PASS for ccvd_pump).
+Figures from the signoff run inside .ci/run on a fresh clone of commit 4c2a420 with an empty HOME, 2026-12-22, 8 cores (whole CI 949 s, spec check 878 s, verdict SIGNOFF OPEN for cspump and SIGNOFF PASS for ccvd_pump).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -47,10 +47,10 @@ Figures from the signoff run inside .ci/run on a fresh clone of commit d96103c w
 | v_ok falls after rising, at 0.30 V input (count) | at most 0 | 1 |  | tt vdd=0.3 | 0 | 1 | missed on the schematic | extracted core |
 | vstore after a cold start from 0 V at 0.30 V input, 25 nA, typical | at least 1.27 |  | V |  |  |  | not measured | extracted core |
 | v_ok rises in a cold start from 0 V, typical (1 when it does) | at least 1 | 1 |  | tt vdd=0.3 | 1 | 1 | met on the schematic | extracted core |
-| Efficiency at 0.35 V input and 25 nA, typical | at least 30 | 19.784 | % | tt vdd=0.35 | 19.784 | 19.784 | missed on the schematic | extracted core |
+| Efficiency at 0.35 V input and 25 nA, typical | at least 30 | 20.96 | % | tt vdd=0.35 | 20.96 | 20.96 | missed on the schematic | extracted core |
 | Efficiency at 0.35 V input and 25 nA, slow, 0 and 70 C | at least 25 |  | % |  |  |  | not measured | extracted core |
-| Efficiency at 0.35 V input and 25 nA, fast (reported) | no limit |  | % |  |  |  | not measured (stretch) | extracted core |
-| Efficiency at 0.35 V input and 25 nA, typical (stretch) | at least 45 | 19.784 | % | tt vdd=0.35 | 19.784 | 19.784 | missed on the schematic (stretch) | extracted core |
+| Efficiency at 0.35 V input and 25 nA, fast (reported) | no limit | 12.253 | % | fast vdd=0.35 | 12.253 | 12.253 | measured on the schematic (stretch) | extracted core |
+| Efficiency at 0.35 V input and 25 nA, typical (stretch) | at least 45 | 20.96 | % | tt vdd=0.35 | 20.96 | 20.96 | missed on the schematic (stretch) | extracted core |
 | v_ok rising threshold after a 27 C trim, worst distance from 1.20 V over 0 to 70 C and input | at most 50 | 39.413 | mV | slow sample 4 | 6.122 | 39.413 | met on the schematic | schematic |
 | v_ok hysteresis, least over 0 to 70 C and input | at least 40 | 52.004 | mV | fast sample 6 | 52.004 | 81.484 | met on the schematic | schematic |
 | v_ok hysteresis, greatest over 0 to 70 C and input | at most 90 | 85.047 | mV | slow sample 8 | 60.032 | 85.047 | met on the schematic | schematic |
@@ -59,9 +59,9 @@ Figures from the signoff run inside .ci/run on a fresh clone of commit d96103c w
 | Highest v_ok while vstore ramps slowly from 0 to 1.0 V, mismatch at typical | at most 0.1 | 0.0022189 | V | tt sample 3 | 0.0012711 | 0.0022189 | met on the schematic | schematic |
 | v_ok delay after vstore steps from 0 to 1.30 V | at most 1000 | 342.9 | us | slow | 86.018 | 342.9 | met on the schematic | schematic |
 | Highest v_ok after vstore steps from 0 to 1.0 V | at most 0.1 | 0.0091071 | V | slow | 0.0059217 | 0.0091071 | met on the schematic | schematic |
-| First clock edge reaching 90% of vin after a step to 0.30 V | at most 100 | 32.274 | us | slow vdd=0.3 | 6.6359 | 32.274 | met on the schematic | extracted core |
+| First clock edge reaching 90% of vin after a step to 0.30 V | at most 100 | 34.988 | us | slow vdd=0.3 | 6.6332 | 34.988 | met on the schematic | extracted core |
 | Input current magnitude, pwr_off high, 0.35 V input, vstore held at 1.2 V | at most 5 | 0.039479 | nA | fast vdd=0.35 | 0.039479 | 0.039479 | met on the schematic | extracted core |
-| Ring, non-overlap logic and detector power at 0.35 V, no load | at most 30 | 27.147 | nW | tt vdd=0.35 | 27.147 | 27.147 | met on the schematic | extracted core |
+| Ring, non-overlap logic and detector power at 0.35 V, no load | at most 30 | 22.904 | nW | tt vdd=0.35 | 22.904 | 22.904 | met on the schematic | extracted core |
 | Cold start from 0 V to v_ok, 1 nF storage, 0.30 V input (model) | at most 80 |  | ms |  |  |  | not measured | not built |
 | Cold start from 0 V to v_ok, 1 nF storage, 0.30 V input (model, stretch) | at most 15 |  | ms |  |  |  | not measured (stretch) | not built |
 | Settled vstore, model against transistors, 0.35 V input, 25 nA | at most 30 |  | mV |  |  |  | not measured | not built |
@@ -72,29 +72,30 @@ Figures from the signoff run inside .ci/run on a fresh clone of commit d96103c w
 | Setup slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
 | Hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
 | Violations after detailed routing | at most 0 |  |  |  |  |  | not measured | not built |
-| Peak vstore in regulation, 0.38 V input, 25 nA | at most 1.9 | 1.497 | V | fast vdd=0.38 | 1.497 | 1.497 | met on the schematic | extracted core |
+| Peak vstore in regulation, 0.38 V input, 25 nA | at most 1.9 | 1.4953 | V | fast vdd=0.38 | 1.4953 | 1.4953 | met on the schematic | extracted core |
 | v_ok falls after rising at 0.35 V input with 50 and 80 nA load (count) | at most 0 | 0 |  | tt load=5e-08 vdd=0.35 | 0 | 0 | met on the schematic | extracted core |
 | Efficiency bench at 50 and 80 nA ends settled with v_ok high (1 when it does) | at least 1 | 0 |  | tt load=8e-08 vdd=0.35 | 0 | 1 | missed on the schematic | extracted core |
-| vstore's drop when pwr_off falls after the cascade has relaxed, 20 pF store | at most 50 | 151.54 | mV | fast vdd=0.3 | 151.54 | 151.54 | missed on the schematic | extracted core |
-| v_ok falls after the hand-back (count, reported) | no limit | 1 |  | fast vdd=0.3 | 1 | 1 | measured on the schematic (stretch) | extracted core |
-| Largest voltage across any two terminals of any device, regulated run | at most 1.95 | 1.9021 | V | fast vdd=0.38 | 1.6301 | 1.9021 | met on the schematic | extracted core |
-| Forward current of every MOS source and drain junction while the clock runs, regulated, ss 70 C | at most 20 | 0.95332 | nA | slow temp=70 vdd=0.35 | 0.95332 | 0.95332 | met on the schematic | extracted core |
-| Ring frequency on the loaded vck, 0.30 V input | at least 25 | 10.182 | kHz | slow | 10.182 | 10.182 | missed on the schematic | extracted core |
-| Ring frequency at 0.38 V input | at most 10000 | 33.463 | kHz | fast | 33.463 | 33.463 | met on the schematic | extracted core |
-| Non-overlap dead time, least of both edges, share of the half period | at least 5 | 16.46 | % | tt | 16.46 | 18.353 | met on the schematic | extracted core |
-| Non-overlap dead time, greatest of both edges, share of the half period | at most 15 | 23.258 | % | fast | 18.158 | 23.258 | missed on the schematic | extracted core |
-| Non-overlap dead time, least of both edges, mismatch at typical | at least 5 | 11.137 | % | tt sample 7 | 11.137 | 16.712 | met on the schematic | extracted core |
-| Non-overlap dead time, greatest of both edges, mismatch at typical | at most 15 | 26.822 | % | tt sample 9 | 16.227 | 26.822 | missed on the schematic | extracted core |
-| Phase edge, 10 to 90% of vck, share of the half period, 0.30 V input | at most 5 | 44.682 | % | slow | 44.682 | 44.682 | missed on the schematic | extracted core |
-| Delay from the tap edge that opens or closes a phase window to the phase edge, share of the half period, 0.30 V input | at most 5 | 14.863 | % | slow | 14.863 | 14.863 | missed on the schematic | extracted core |
-| Least margin of a boosted clock inside its phase's fully-high part, over the longest phase edge | at least 1 | -47.649 |  | fast | -47.649 | -0.83796 | missed on the schematic | extracted core |
-| Mean drop from vin to vck while the pump delivers into 1.4 V, 0.30 V input | at most 3 | 0.91003 | mV | slow | 0.91003 | 0.91003 | met on the schematic | extracted core |
-| Input current magnitude while stopped, vstore held at 1.45 V, 0.35 V input | at most 5 | 4.1889 | nA | fast temp=70 vdd=0.35 | 4.1889 | 4.1889 | met on the schematic | extracted core |
-| Current from vstore at 1.45 V into the pump and the clock path while stopped, 70 C | at most 2 | 3.5405 | nA | fast temp=70 vdd=0.35 | 0.25668 | 3.5405 | missed on the schematic | extracted core |
+| vstore's drop when pwr_off falls after the cascade has relaxed, 20 pF store | at most 50 | 87.21 | mV | fast vdd=0.3 | 87.21 | 87.21 | missed on the schematic | extracted core |
+| v_ok falls after the hand-back (count, reported) | no limit | 0 |  | fast vdd=0.3 | 0 | 0 | measured on the schematic (stretch) | extracted core |
+| Largest voltage across any two terminals of any device, regulated run | at most 1.95 | 1.9394 | V | fast vdd=0.38 | 1.6897 | 1.9394 | met on the schematic | extracted core |
+| Forward current of every MOS source and drain junction while the clock runs, regulated, ss 70 C | at most 20 | 0.96092 | nA | slow temp=70 vdd=0.35 | 0.96092 | 0.96092 | met on the schematic | extracted core |
+| First clock edge reaching 90% of vin after a step to 0.30 V, pwr_off held low by the powered 1.2 V domain | at most 100 | 32.053 | us | slow domain_on=1 vdd=0.3 | 6.6303 | 32.053 | met on the schematic | extracted core |
+| Ring frequency on the loaded vck, 0.30 V input | at least 25 | 4.7799 | kHz | slow | 4.7799 | 4.7799 | missed on the schematic | extracted core |
+| Ring frequency at 0.38 V input | at most 10000 | 33.408 | kHz | fast | 33.408 | 33.408 | met on the schematic | extracted core |
+| Non-overlap dead time, least of both edges, share of the half period | at least 5 | 16.038 | % | tt | 16.038 | 32.341 | met on the schematic | extracted core |
+| Non-overlap dead time, greatest of both edges, share of the half period | at most 15 | 85.788 | % | slow | 18.286 | 85.788 | missed on the schematic | extracted core |
+| Non-overlap dead time, least of both edges, mismatch at typical | at least 5 | 12.993 | % | tt sample 9 | 12.993 | 16.824 | met on the schematic | extracted core |
+| Non-overlap dead time, greatest of both edges, mismatch at typical | at most 15 | 25.354 | % | tt sample 4 | 17.931 | 25.354 | missed on the schematic | extracted core |
+| Phase edge, 10 to 90% of vck, share of the half period, 0.30 V input | at most 5 |  | % |  |  |  | not measured | extracted core |
+| Delay from the tap edge that opens or closes a phase window to the phase edge, share of the half period, 0.30 V input | at most 5 |  | % |  |  |  | not measured | extracted core |
+| Least margin of a boosted clock inside its phase's fully-high part, over the longest phase edge | at least 1 |  |  |  |  |  | not measured | extracted core |
+| Mean drop from vin to vck while the pump delivers into 1.4 V, 0.30 V input | at most 3 | 1.8087 | mV | slow | 1.8087 | 1.8087 | met on the schematic | extracted core |
+| Input current magnitude while stopped, vstore held at 1.45 V, 0.35 V input | at most 5 | 4.1932 | nA | fast temp=70 vdd=0.35 | 4.1932 | 4.1932 | met on the schematic | extracted core |
+| Current from vstore at 1.45 V into the pump and the clock path while stopped, 70 C | at most 2 | 3.5404 | nA | fast temp=70 vdd=0.35 | 0.25721 | 3.5404 | missed on the schematic | extracted core |
 | Input current while running into a store at 1.4 V, 0.30 V input | at most 2.5 |  | uA |  |  |  | not measured | extracted core |
-| Input current with the rails powered and the ring held, store at 1.4 V, 0.30 V input | at most 0.3 | 0.045462 | uA | fast vdd=0.3 | 0.045462 | 0.045462 | met on the schematic | extracted core |
+| Input current with the rails powered and the ring held, store at 1.4 V, 0.30 V input | at most 0.3 | 0.045992 | uA | fast vdd=0.3 | 0.045992 | 0.045992 | met on the schematic | extracted core |
 | First full phase edge after stop falls, from unpowered rails, 0.35 V input | at most 130 |  | us |  |  |  | not measured | extracted core |
-| ring7's net power (inputs less what it hands to clkgen) and the non-overlap logic's power from vlog, free-running on the pump | at most 8 | 14.857 | nW | tt | 14.857 | 14.857 | missed on the schematic | extracted core |
+| ring7's net power (inputs less what it hands to clkgen) and the non-overlap logic's power from vlog, free-running on the pump | at most 8 | 14.315 | nW | tt | 14.315 | 14.315 | missed on the schematic | extracted core |
 | v_ok while pwr_off is high and vstore is held at 1.2 V, falling trip above 1.2 V | at least 1 | 1.2 | V | fast vdd=0.35 vhi=1.08 | 1.2 | 1.2 | met on the schematic | extracted core |
 | Input current magnitude, pwr_off at 1.08 V, vstore held at 1.2 V | at most 5 | 0.038628 | nA | fast vdd=0.35 vhi=1.08 | 0.038628 | 0.038628 | met on the schematic | extracted core |
 | v_ok rises as vstore ramps from 0 to 1.45 V in 80 ms (1 when it does) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic | schematic |
@@ -112,7 +113,7 @@ Figures from the signoff run inside .ci/run on a fresh clone of commit d96103c w
 | Detector supply current, vstore held at 1.5 V, v_ok and stop high | at most 3 | 2.4848 | nA | tt | 2.4848 | 2.4848 | met on the schematic | schematic |
 | Settle bench ends with its mean moving less than 2 mV between the last two windows (1 when it does) | at least 1 |  |  |  |  |  | not measured | extracted core |
 | Efficiency bench ends settled over whole regulation cycles (1 when it does) | at least 1 | 1 |  | tt vdd=0.35 | 1 | 1 | met on the schematic | extracted core |
-| Wakeup bench ends settled (1 when it does) | at least 1 | 0 |  | tt vdd=0.3 | 0 | 0 | missed on the schematic | extracted core |
+| Wakeup bench ends settled (1 when it does) | at least 1 |  |  |  |  |  | not measured | extracted core |
 | v_ok falls after rising, in regulation at 0.35 V input (count) | at most 0 | 0 |  | tt vdd=0.35 | 0 | 0 | met on the schematic | extracted core |
 | v_ok falls after rising, in regulation at 0.35 V input, slow, 0 and 70 C (count) | at most 0 | 2 |  | slow temp=0 vdd=0.35 | 0 | 2 | missed on the schematic | extracted core |
 
@@ -136,7 +137,7 @@ the pending list.
 | `make crossings` | each block's shortest bench at the crossed corners of signoff/crossings.toml (outside sign-off) |
 | `make devices-table` | rewrites doc/devices.rst from the devices bench |
 
-`.ci/run` installs what CI needs into a virtual environment and calls `make test`. On a fresh clone of d96103c with an empty HOME it passed in 40 minutes on 8 cores, over the 30 minutes that CI is meant to take: the spec check's runs add up to about 5 hours of CPU (18,200 s), more than 8 cores finish in 30 minutes, and the cold start from 0 V (wakeup) alone runs 27 minutes. Bench times are in the table of benches below.
+`.ci/run` installs what CI needs into a virtual environment and calls `make test`. On a fresh clone of 4c2a420 with an empty HOME it passed in 949 s (16 minutes) on 8 cores, and the spec check took 878 s of it (the CI run of d96103c took 40 minutes). The cold start from 0 V (wakeup) is the longest single run. Bench times are in the table of benches below, from the file times of each run's folder.
 
 ## Ports
 
@@ -180,22 +181,22 @@ output to its proportional share, and the detector's latches to the state that a
 periods, and ends on a settling test over whole regulation cycles, or whole clock cycles where the
 pump does not skip (scripts/whole.py).
 
-| Bench | Deck | Figures | Longest run, d96103c |
+| Bench | Deck | Figures | Longest run, 4c2a420 |
 |---|---|---|---|
-| settle | benches/settle.sp | settled vstore at 0.30 V, v_ok rise and falls, burst input current, 60 periods and 3 ms | 724 s (tt) |
-| effic | benches/effic.sp | efficiency at 0.35 V and 25 nA over whole cycles, peak vstore, restart after stop, 60 periods and 3 ms | 790 s (tt) |
-| effload | benches/effload.sp | the effic bench at 50 and 80 nA | 635 s (tt, 50 nA) |
-| start | benches/start.sp | first full phase edge after the input step, 1.2 V domain unpowered or powered, and pwr_off's peak | 60 s (fast) |
-| offleak | benches/offleak.sp | input current and v_ok with pwr_off high and vstore held at 1.2 V | 6 s |
-| ctrlpow | benches/ctrlpow.sp | ring, logic and detector power at 0.35 V with no load, over the last 40 whole regulation cycles | 452 s (tt) |
-| handback | benches/handback.sp | vstore's drop when pwr_off falls after a long hand-over | 312 s (fast) |
-| stress | scripts/stress.py run (benches/stress.sp) | largest voltage across any device, junction forward bias and current | 326 s (fast) |
-| wakeup | benches/wakeup.sp | cold start from 0 V at 0.30 V input, 350 periods | 1625 s (tt) |
-| ring, ringrun | benches/ring.sp, ringrun.sp (scripts/ring.py) | ring frequency, dead time, edges, chain delay, k nesting, header drop, held, stopped and restart figures on the extracted pump; ringrun the running part for mismatch | 169 s, 126 s |
+| settle | benches/settle.sp | settled vstore at 0.30 V, v_ok rise and falls, burst input current, 60 periods and 3 ms | 218 s (tt) |
+| effic | benches/effic.sp | efficiency at 0.35 V and 25 nA over whole cycles, peak vstore, restart after stop, 60 periods and 3 ms | 258 s (tt) |
+| effload | benches/effload.sp | the effic bench at 50 and 80 nA | 249 s (tt, 50 nA) |
+| start | benches/start.sp | first full phase edge after the input step, 1.2 V domain unpowered or powered, and pwr_off's peak | 21 s (fast, domain powered) |
+| offleak | benches/offleak.sp | input current and v_ok with pwr_off high and vstore held at 1.2 V | 3 s |
+| ctrlpow | benches/ctrlpow.sp | ring, logic and detector power at 0.35 V with no load, over the last 40 whole regulation cycles | 283 s (tt) |
+| handback | benches/handback.sp | vstore's drop when pwr_off falls after a long hand-over | 130 s (fast) |
+| stress | scripts/stress.py run (benches/stress.sp) | largest voltage across any device, junction forward bias and current | 130 s (fast) |
+| wakeup | benches/wakeup.sp | cold start from 0 V at 0.30 V input, 350 periods | 504 s (tt) |
+| ring, ringrun | benches/ring.sp, ringrun.sp (scripts/ring.py) | ring frequency, dead time, edges, chain delay, k nesting, header drop, held, stopped and restart figures on the extracted pump; ringrun the running part for mismatch | 103 s, 43 s |
 | pump | benches/pump.sp | the extracted pump alone on driven phases (signoff/ccvd_pump.toml) | in the ccvd_pump run |
-| detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the pump's ripple, every ramp at 10 V/s | 133 s a sample, 30 samples |
-| ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop's rising delay | 75 s |
-| fall | benches/fall.sp | falling trips at 1 V/s, v_ok and stop delays at 0.3 V/ms, outputs below 1.0 V at both rates, detector current at 1.5 V | 63 s a run, 33 runs |
+| detector | scripts/trim_search.py | trim search at 27 C, trips at 0, 27 and 70 C with the pump's ripple, every ramp at 10 V/s | 57 s a sample, 30 samples |
+| ramp, rampslow, detstep | benches/ramp.sp, rampslow.sp, detstep.sp | v_ok on slow ramps, detector start-up and stop's rising delay | 26 s |
+| fall | benches/fall.sp | falling trips at 1 V/s, v_ok and stop delays at 0.3 V/ms, outputs below 1.0 V at both rates, detector current at 1.5 V | 28 s a run, 33 runs |
 | detector_rate | scripts/trim_search.py --rate-check | the detector bench, then every ramp at half its rate on the same die | not in CI (no row) |
 
 The start bench takes 90% of the vin pin, which sags while the precharge diodes charge the stages,
