@@ -14,13 +14,13 @@ import waves
 # constants of the store (20 pF on 2 MOhm), must agree in mean and in drift
 CLOCK_CYCLES = 10
 REGULATION_CYCLES = 1
+WINDOW_S = 200e-6
+SETTLED_MV = 2.0
+DRIFT_MV_PER_MS = 5.0
 
 # control power: a mean over this many whole regulation cycles at the end of the run, which
 # the deck runs long enough to leave in steady state
 POWER_CYCLES = 40
-WINDOW_S = 200e-6
-SETTLED_MV = 2.0
-DRIFT_MV_PER_MS = 5.0
 
 VSTORE_FLOOR = 0.6
 
