@@ -891,8 +891,8 @@ handback --corner fast``), 87.5 mV with v_ok falling once. The weak pull-up take
 what is left is about 70 us of load before the blocker closes, 1.25 mV/us on 20 pF. Holding 50 mV
 needs the blocker closed within 40 us of pwr_off falling, and at ff 70 C the cascade has relaxed to
 0.46 V at stage 2 by then, so it needs a cascade kept charged through the hand-over, not a faster
-comparator. The weak pull-up is not in the cells yet, because it changes the drawn core and the
-sign-off run that would show it was not made.
+comparator. The weak pull-up is in the cells since 8decbe6, for the control power (see 'Control power
+from one regulation cycle'), and the CI run of 4c2a420 gives 87.2 mV with v_ok held.
 
 pwr_off lifted by the input step while the 1.2 V domain is off
 ---------------------------------------------------------------
