@@ -31,7 +31,8 @@ let step_s = 0.5m
 let power_falls = 42
 let tend = steady_s + step_s
 stop when time > $&tend
-tran 0.1u 100m
+* a maximum step of 10 ns: a coarser one passes over part of the charge that the stop edges take
+tran 10n 100m 0 10n
 repeat 40
   let low = (v(stop) lt 0.2 * v(vstore)) & (time gt steady_s)
   let n = length(low)

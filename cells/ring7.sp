@@ -32,8 +32,11 @@ xdec vck vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=8 m=8
 * stop passes through it with little current
 xsb1p stop_n stop vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsb1n stop_n stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsb2p stop_gate stop_n vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsb2n stop_gate stop_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* weak second stage: xsgc moves stop_gate with stop at once and this stage only completes
+* the swing; a strong one fought the coupling through the first stage's delay on every stop
+* edge, drawing from vstore
+xsb2p stop_gate stop_n vstore vstore sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsb2n stop_gate stop_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * six l 20 in series: while stopped the buffer holds stop_gate up against this chain
 xsk1 stop_gate vin sk1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsk2 sk1 vin sk2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

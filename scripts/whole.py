@@ -232,7 +232,8 @@ def ctrlpow(w):
 
     ring7 takes power from vin, from s1 on its boost input and from vstore, and passes vck
     and vb on to clkgen. Its net power leaves out clkgen's drivers on vck and vb and counts
-    clkgen's window logic on vlog apart."""
+    clkgen's window logic on vlog apart. p_ctrl_sem_nw is the standard error of the total's mean,
+    from the spread of its single-cycle means."""
     stops = full_stop_rises(w)
     if len(stops) >= 2:
         edges, count, kind = stops, POWER_CYCLES, "regulation"
@@ -245,18 +246,21 @@ def ctrlpow(w):
         return 1e9 * waves.mean(t, power, *window)
 
     passed = w["vck"] * w["idrv"] + w["vb"] * (w["ipre"] + w["ilogic"])
-    p_boost = nano(w["s1"] * w["iboost"])
-    p_ring_store = nano(w["vstore"] * w["iringstore"])
-    p_ring = nano(w["vin"] * w["iring"] - passed) + p_boost + p_ring_store
-    p_logic = nano(w["vb"] * w["ilogic"])
-    p_det = nano(w["vstore"] * w["idet"])
+    boost = w["s1"] * w["iboost"]
+    ring_store = w["vstore"] * w["iringstore"]
+    ring = w["vin"] * w["iring"] - passed + boost + ring_store
+    logic = w["vb"] * w["ilogic"]
+    det = w["vstore"] * w["idet"]
+    total = ring + logic + det
+    cycles = [waves.mean(t, total, start, stop) for start, stop in zip(edges[-count - 1:-1], edges[-count:])]
     return {
-        "p_ctrl_nw": p_ring + p_logic + p_det,
-        "p_ring_nw": p_ring,
-        "p_ring_boost_nw": p_boost,
-        "p_ring_store_nw": p_ring_store,
-        "p_logic_nw": p_logic,
-        "p_det_nw": p_det,
+        "p_ctrl_nw": nano(total),
+        "p_ctrl_sem_nw": 1e9 * float(np.std(cycles, ddof=1)) / np.sqrt(count),
+        "p_ring_nw": nano(ring),
+        "p_ring_boost_nw": nano(boost),
+        "p_ring_store_nw": nano(ring_store),
+        "p_logic_nw": nano(logic),
+        "p_det_nw": nano(det),
         "regulating": int(kind == "regulation"),
         "power_start_us": 1e6 * window[0],
         "power_window_us": 1e6 * (window[1] - window[0]),

@@ -367,6 +367,22 @@ def test_ctrlpow_over_the_last_forty_regulation_cycles(tmp_path):
     assert figures["p_logic_nw"] == pytest.approx(0.6, rel=2e-3)
     assert figures["p_det_nw"] == pytest.approx(3.0, rel=2e-3)
     assert figures["p_ctrl_nw"] == pytest.approx(5.32 + 0.6 + 3.0, rel=2e-3)
+    assert figures["p_ctrl_sem_nw"] == pytest.approx(0, abs=1e-3)
+
+
+def test_ctrlpow_standard_error_from_single_cycles(tmp_path):
+    t = np.linspace(0, 450e-6, 450001)
+    saw = 1.45 + 0.1 * ((t % 10e-6) / 10e-6)
+    stop = np.where((t % 10e-6) > 8e-6, saw, 0.0)
+    columns = control_columns(t, (t % 10e-6) < 2e-6, saw, stop)
+    # within the last 40 cycles, which start at 48 us, the detector's power alternates between
+    # 1.5 V * 2 nA and 1.5 V * 6 nA from one cycle to the next
+    cycle = np.floor((t - 48e-6) / 10e-6)
+    columns["idet"] = np.where(cycle % 2 == 0, 2e-9, 6e-9)
+    figures = whole.ctrlpow(waves.read(write(tmp_path / "w.txt", columns)))
+    assert figures["p_det_nw"] == pytest.approx(6.0, rel=2e-3)
+    # single cycles 3 nW either side of the mean: sample deviation 3 * sqrt(40 / 39)
+    assert figures["p_ctrl_sem_nw"] == pytest.approx(3 * np.sqrt(40 / 39) / np.sqrt(40), rel=1e-2)
 
 
 def test_ctrlpow_fewer_than_forty_regulation_cycles_fail(tmp_path):
