@@ -247,12 +247,14 @@ Control power
 
 The ctrlpow bench (benches/ctrlpow.sp) runs the four blocks as in the top cell with no load from the
 preset cascade, with the clock path's branches and the detector on the ammeters of
-benches/clock_meters.sp. It runs until stop has fallen 42 times after 0.5 ms, and its figures are
-means over the last 40 whole regulation cycles, each from one rise of stop past 80% of vstore to the
-next. Single cycles differ by up to a factor of two, so a shorter window is a sample rather than the
-mean. ring7's power is its input from vin, s1 and vstore less what it passes to clkgen on vck and vb.
-The figures below come from ``signoff sim signoff/cspump.toml ctrlpow --corner tt --at vdd=0.35`` on
-the cells of commit 8decbe6, over 40 cycles from 0.65 to 4.45 ms.
+benches/clock_meters.sp, at a maximum time step of 10 ns. Halving the step moved the total by 5.7%
+on commit 32a411d (a scratch copy of the deck at 5 ns), within the standard error of a 40-cycle mean,
+so 40 cycles do not show whether the step moves it by less than 2%. It runs until stop has fallen 42 times after 0.5 ms, and its figures are means over the
+last 40 whole regulation cycles, each from one rise of stop past 80% of vstore to the next. Single
+cycles differ by up to a factor of three, so a shorter window is a sample rather than the mean.
+ring7's power is its input from vin, s1 and vstore less what it passes to clkgen on vck and vb. The
+figures below come from ``signoff sim signoff/cspump.toml ctrlpow --corner tt --at vdd=0.35`` on
+commit 32a411d, over 40 cycles from 1.02 to 4.46 ms.
 
 .. list-table::
    :header-rows: 1
@@ -260,20 +262,21 @@ the cells of commit 8decbe6, over 40 cycles from 0.65 to 4.45 ms.
    * - Part
      - Power (nW)
    * - ring7, net of what it passes to clkgen (vin, s1 and vstore)
-     - 13.1
+     - 12.8
    * - of which from vstore (stop buffer, warm detection)
-     - 7.0
+     - 6.1
    * - clkgen window logic (vlog)
-     - 3.2
+     - 3.4
    * - detector
-     - 6.7
+     - 7.1
    * - total (limit 30 at typical)
-     - 22.9
+     - 23.2
 
-ring7 takes 22.6 nW from s1 on its boost input. What it passes on vb to clkgen's pre-drivers and
+ring7 takes 24.1 nW from s1 on its boost input. What it passes on vb to clkgen's pre-drivers and
 boosted clocks is driver power and is not in this total; the window logic's share is the row above.
-In that run the clock ran for 45% of the time and a regulation cycle lasted 95 us on average. Single
-cycles ranged from 12.1 to 48.8 nW.
+In that run the clock ran for 44% of the time and a regulation cycle lasted 86 us on average. Single
+cycles ranged from 13.2 to 39.3 nW; the standard error of the total, from that spread over 40
+cycles, is 1.5 nW (p_ctrl_sem_nw), under the margin of 6.8 nW to the limit.
 
 Clock path
 ----------
@@ -293,8 +296,9 @@ capacitors of its switches on k1, k1b, k2 and k2b. It runs from two rails.
   path to vss. Every restart is therefore a start from an unpowered rail. The switch's gate
   (stop_gate) is driven from stop by a buffer on vstore, and a 0.29 pF MIM from stop_gate to stop
   holds it against the kick of the switch while vin steps up. stop sits at vss through a cold start,
-  and on every stop edge it moves stop_gate with it at once, so the voltage across the capacitor
-  hardly changes over a regulation cycle.
+  and on every stop edge it moves stop_gate with it at once. The buffer's second stage is weak (L 8),
+  so that it only completes the swing and does not draw charge from vstore against the capacitor
+  while its first stage switches.
 
 Two rings share one set of taps. The cold ring is seven plain inverters on vck, slowed by a small MIM
 capacitor on each node so that its half period stays well above the driver chain's delay. It runs the

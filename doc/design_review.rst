@@ -235,3 +235,8 @@ Findings on the second cut, each shown by a bench case that the project's own be
      - major
      - stop_gate's holding capacitor on stop, and a weak pull-up after the catch-up comparator.
      - ctrlpow (row p_control)
+   * - SR3
+     - tt, 0.35 V, no load, 10 ns time step: the control power is 31.8 nW, not 22.9 nW as at 0.1 us.
+     - major
+     - ctrlpow at 10 ns; a weak second stage in ring7's stop buffer.
+     - ctrlpow (row p_control)

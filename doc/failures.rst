@@ -947,8 +947,9 @@ cells edited, unless a commit is named):
 
 Fix: the capacitor on stop and the pull-up together. On every stop edge stop now moves stop_gate at
 once, so the capacitor's voltage hardly changes over a cycle and vb is cut without waiting for the
-buffer, and the store no longer dips on a restart. ctrlpow gave 22.9 nW over 40 cycles, with the
-clock running 45% of the time and cycles of 95 us on average (cells of 8decbe6).
+buffer, and the store no longer dips on a restart. ctrlpow, then at a 0.1 us step, gave 22.9 nW
+over 40 cycles, with the clock running 45% of the time and cycles of 95 us on average (cells of
+8decbe6).
 
 The effic bench's settling test at tt is sensitive to small changes of the circuit. It gave a
 change of 0.13 mV between its last two windows on e872f65 (settled, as on d96103c), 12.1 mV on
@@ -956,3 +957,40 @@ c3c64ea, whose only change is the capacitor on pwr_off that the bench holds at 0
 and -0.76 mV on 8decbe6. The e872f65 run moved by 6.7 and 7.8 mV between windows of 0.5 and 1 ms,
 so a pass over two windows of about 200 us is one sample of a mean that wanders by several
 millivolts from one millisecond to the next.
+
+Control power at a coarse time step
+-----------------------------------
+
+The ctrlpow bench ran its transient at a maximum step of 0.1 us, and the 22.9 nW of the entry above
+had not converged: at that step the simulator passes over part of the charge that the stop edges take
+from the store, so the pump seemed to refill it in less running time. On the cells of 8decbe6, scratch
+copies of the deck with only the step changed (``signoff sim signoff/cspump.toml ctrlpow --corner tt
+--at vdd=0.35``) gave 30.68 nW at 20 ns, 31.77 nW at 10 ns and 32.19 nW at 5 ns over the last 40
+regulation cycles: halving the step from 10 to 5 ns moved the figure by 1.3%, from 20 to 10 ns by
+3.5%. The bench now runs at 10 ns, where the row missed its 30 nW.
+
+Scratch copies of the cells with an ammeter on each branch from vstore (10 ns, tt, 0.35 V, 12 cycles
+after 0.55 ms) showed each rise of stop taking 0.70 pC from the store: 0.28 pC into ring7's stop
+buffer, 0.08 pC into the detector and 0.38 pC into the pump's blocker control. Each fall took 0.49 pC:
+0.33 pC into the stop buffer and 0.17 pC into the blocker control. On a fall the detector pulls stop
+down and the 0.29 pF capacitor drags stop_gate with it, but the buffer's second stage (lvt, w 0.84,
+L 2), still driven by the old stop_n through the first stage's delay, held stop_gate up, so charge ran
+from vstore through that stage and the capacitor into stop's pull-down. On a rise the same stage held
+stop_gate low against the coupling. The capacitor's voltage did change on every edge, against what
+the entry above expected.
+
+Fix: the second stage is weak, w 0.42 and L 8 for both devices, so the capacitor moves stop_gate with
+stop and the stage only completes the swing. In the same scratch copies the stop buffer then took
+0.37 pC a cycle instead of 0.55 pC. ctrlpow at 10 ns gave 23.24 nW with cycles of 86 us on the working
+cells, against 71 us before. L 16 gave 22.25 nW, which the spread of the mean (a standard error of
+1.5 nW) cannot tell apart from L 8, and was not taken because it completes the swing more slowly at
+ss 0 C. The blocker control's share of each edge is unchanged. On commit 32a411d ctrlpow gave
+23.24 nW with a standard error of 1.46 nW, and a scratch copy of the deck at 5 ns gave 21.92 nW on
+the same cells, 5.7% lower. That change, like the 1.3% on 8decbe6, lies within the standard error of
+either mean: single cycles range from 13 to 39 nW and last 86 us with a deviation of 52 us, so 40
+cycles cannot show whether halving the step moves the figure by less than 2%. The energy of a cycle
+moved by 1.9% (2.00 to 2.03 pJ).
+
+Single benches on the working cells (``signoff sim``, one corner each) against the CI run of 4c2a420:
+first_edge 34.99 us at slow (unchanged), device_stress 1.914 V at fast (1.939 V), wakeup's v_ok rose
+at 8.64 ms (11.90 ms), eff_typ 21.7% (21.0%), vstore_loss_stopped 3.54 nA (unchanged).
